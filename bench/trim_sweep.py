@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Bitline split at sense enable for each of the eight trim codes, from one short whole-macro run."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import macro  # noqa: E402
+import waves  # noqa: E402
+
+# two words of opposite data in different rows and column groups, so Q toggles on every read
+LOW_WORD, HIGH_WORD = 0, 5
+
+
+def accesses():
+    cycles = [(True, LOW_WORD, 0), (True, HIGH_WORD, 15)]
+    codes = [0, 0]
+    for code in range(8):
+        word = HIGH_WORD if code % 2 else LOW_WORD
+        cycles.append((False, word, 15 if word == HIGH_WORD else 0))
+        codes.append(code)
+    return cycles, codes
+
+
+def splits(path, cycles, codes, period_ns, vdd):
+    """Smallest split over the four bits at the rising SAE of each read, by code."""
+    data = waves.read(path)
+    time, half = data["time"], vdd / 2
+    found = {}
+    for index, ((write, word, value), code) in enumerate(zip(cycles, codes), start=1):
+        if write:
+            continue
+        edge = (macro.START_NS + index * period_ns) * 1e-9
+        sense = waves.crossing(time, data["v(xdut.sae)"], half, edge, edge + period_ns * 1e-9, True)
+        if sense is None:
+            raise waves.WaveError(f"no sense enable in the read at code {code}")
+        bits = []
+        for bit in range(4):
+            column = waves.column(word, bit)
+            difference = (waves.sample(time, data[f"v(xdut.bl{column})"], sense)
+                          - waves.sample(time, data[f"v(xdut.blb{column})"], sense))
+            bits.append(difference * (1 if (value >> bit) & 1 else -1) * 1e3)
+        found[code] = min(bits)
+    return found
+
+
+def main():
+    options = macro.arguments(__doc__).parse_args()
+    folder, header, netlist, vdd, seed = macro.setting(options, "trim_sweep")
+    cycles, codes = accesses()
+    wave_path = folder / "macro.data"
+    text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step)
+    cpu = macro.simulate(folder, text, wave_path)
+    found = splits(wave_path, cycles, codes, options.tclk, vdd)
+    print(f"# corner {options.corner}, ngspice cpu {cpu:.1f} s")
+    for code in range(8):
+        print(f"split{code}_mv = {found[code]:.4g}")
+    steps = [found[code + 1] - found[code] for code in range(7)]
+    print(f"step_min_mv = {min(steps):.4g}")
+    print(f"step_max_mv = {max(steps):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+"""Reads the macro bench's waveforms and measures bit errors, access time, split, energy and the QLAT margin."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise WaveError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveError(f"{path} has no data")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise WaveError(f"{path}: {len(names)} names but rows of another width")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def crossing(time, value, level, start, stop, rising):
+    """First time in [start, stop] at which value crosses level in the given direction, or None."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        return None
+    first, last = max(inside[0] - 1, 0), inside[-1]
+    t, v = time[first:last + 1], value[first:last + 1]
+    above = v > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    for index in steps:
+        if above[index + 1] == rising:
+            share = (level - v[index]) / (v[index + 1] - v[index])
+            moment = t[index] + share * (t[index + 1] - t[index])
+            if start <= moment <= stop:
+                return moment
+    return None
+
+
+def sample(time, value, moment):
+    return float(np.interp(moment, time, value))
+
+
+def energy(time, current, vdd, start, stop):
+    """Energy drawn from a supply whose source current is given (ngspice's sign: negative when it delivers)."""
+    keep = (time >= start) & (time <= stop)
+    t = np.concatenate([[start], time[keep], [stop]])
+    i = np.concatenate([[sample(time, current, start)], current[keep], [sample(time, current, stop)]])
+    return float(-vdd * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def column(word, bit):
+    return 4 * bit + (word & 3)
+
+
+def judge(path, accesses, period_ns, start_ns, vdd):
+    """Figures of the whole-macro run. accesses are (write, word, data) from cycle 1 on; cycle 0 is the dummy."""
+    waves = read(path)
+    for name in ("time", "v(clk)", "v(xdut.qlat)", "v(xdut.preb)", "v(xdut.sae)", "i(vdut)"):
+        if name not in waves:
+            raise WaveError(f"{path} lacks {name}")
+    time = waves["time"]
+    period, begin = period_ns * 1e-9, start_ns * 1e-9
+    half = vdd / 2
+    figures, errors = [], 0
+    read_energy, write_energy = [], []
+
+    for index, (write, word, data) in enumerate(accesses, start=1):
+        edge = begin + index * period
+        following = edge + period
+        if following > time[-1]:
+            raise WaveError(f"{path} ends before cycle {index} does")
+        spent = energy(time, waves["i(vdut)"], vdd, edge, following)
+        (write_energy if write else read_energy).append(spent)
+        if write:
+            continue
+
+        clock = crossing(time, waves["v(clk)"], half, edge - period / 4, edge + period / 4, True)
+        if clock is None:
+            raise WaveError(f"no clock edge near {edge * 1e9:.2f} ns")
+        qlat_rise = crossing(time, waves["v(xdut.qlat)"], half, edge, following, True)
+        if qlat_rise is None:
+            errors += 4
+            figures.append(("access_ns", period_ns))
+            continue
+        qlat_fall = crossing(time, waves["v(xdut.qlat)"], half, qlat_rise, following, False)
+        preb_fall = crossing(time, waves["v(xdut.preb)"], half, qlat_rise, following, False)
+        if qlat_fall is not None and preb_fall is not None:
+            figures.append(("qlat_preb_margin_ns", (preb_fall - qlat_fall) * 1e9))
+        else:
+            figures.append(("qlat_preb_margin_ns", -period_ns))
+
+        settled = following - 0.05e-9
+        latest = None
+        for bit in range(4):
+            expected = (data >> bit) & 1
+            q = waves[f"v(q{bit})"]
+            level = sample(time, q, settled)
+            got = int(level > half)
+            if got != expected or abs(level - half) < 0.3 * vdd:
+                errors += 1
+                continue
+            moment = crossing(time, q, half, edge, following, bool(expected))
+            if moment is None:
+                # Q already held this value; the alternating read order should prevent it
+                errors += 1
+                continue
+            latest = moment if latest is None else max(latest, moment)
+        figures.append(("access_ns", ((latest - clock) if latest is not None else period) * 1e9))
+
+        sense = crossing(time, waves["v(xdut.sae)"], half, edge, following, True)
+        for bit in range(4):
+            if sense is None:
+                figures.append(("split_mv", 0.0))
+                continue
+            c = column(word, bit)
+            split = sample(time, waves[f"v(xdut.bl{c})"], sense) - sample(time, waves[f"v(xdut.blb{c})"], sense)
+            sign = 1 if (data >> bit) & 1 else -1
+            figures.append(("split_mv", sign * split * 1e3))
+
+    figures.insert(0, ("bit_errors", errors))
+    figures.append(("energy_pj", float(np.mean(read_energy)) * 1e12))
+    figures.append(("energy_pj", float(np.mean(write_energy)) * 1e12))
+    figures.append(("read_energy_pj", float(np.mean(read_energy)) * 1e12))
+    figures.append(("write_energy_pj", float(np.mean(write_energy)) * 1e12))
+    return figures

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by working concrete cases through it at
+the worst corner with real loads. Each finding below names the case that failed, its severity, the
+change that answers it, and the test or run that covers it. A pending key (no colon) names work in
+``signoff/pending`` that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A minimum-size cell reads about 100 uA, or 3 mV/ps on a 35 fF bitline. The detector, tap mux
+       and SAE buffers that every code shares then put more than 150 mV on the bitline at code 0,
+       and an inverter-pair tap adds about 300 mV per step. The read bitline also carries the mux,
+       data line and amplifier input, which the replica did not.
+     - The split is budgeted as s_replica + slew x t_shared + code x step. The cell is weak (long
+       access and pull-up channels, about 0.25 mV/ps at tt), each tap stage discharges through two
+       replica cell stacks, and the replica bitline carries a dummy copy of the read load.
+       Targets: split at code 0 of 30 to 70 mV, step of 20 to 35 mV.
+     - ``make trim-sweep`` (split for each code), the split row of the macro bench.
+   * - R2
+     - serious
+     - The kit's sf section makes the NMOS fast and the PMOS slow, and fs the reverse. A corner set
+       that put the hard write at sf and had no hot slow-NMOS corner missed both worst cases.
+     - fs at 1.62 V and 125 C carries the weakest cell, hardest write and slowest access; sf at
+       1.98 V and -40 C the strongest cell and largest split.
+     - Every locked row at the five corners.
+   * - R3
+     - serious
+     - At ss, -40 C and 1.62 V the transmission gate between the latch outputs must settle at
+       0.81 V, where both halves are near or below threshold. The residual difference is the same
+       in every mismatch sample, so an offset sigma cannot show it.
+     - A wide NMOS half sized from the ss, -40 C threshold at a source bias of VDD/2, with its
+       capacitance counted in C_L. The offset bench prints the residual after an opposite decision
+       and the shortest reset.
+     - The project's residual row (10 mV, every corner). The planted fault that removes the NMOS
+       half is pending (``faults``).
+   * - R4
+     - serious
+     - With transparent input latches, a new address reaches the open row at 250 MHz at ss, and the
+       margin is about zero at fs and 200 MHz.
+     - Positive-edge input registers, so a new address reaches the decoders only after the access
+       has ended.
+     - The macro bench at 200 MHz and its 250 MHz stretch row, with reads that change row every
+       cycle.
+   * - R5
+     - serious
+     - With bit b of word w in column 4b + w[1:0], a physical checkerboard makes every word 0000 or
+       1111, and Q holds between reads, so lost reads could pass unseen.
+     - Reads are ordered so that the expected word alternates and the row changes every cycle. A
+       read without a QLAT pulse counts four bit errors.
+     - The macro bench.
+   * - R6
+     - moderate
+     - When SAE ended the access, precharge returned while the static mux still joined the data
+       lines to the bitlines, and equalized the split under a deciding amplifier.
+     - The read mux opens with SAE, and the QLAT pulse that closes the output latches ends the
+       access. Precharge returns only after the replica wordline has fallen.
+     - The macro bench prints the margin from QLAT falling to PREB falling for each read, held at
+       zero or more by a row of the project's own.
+   * - R7
+     - moderate
+     - With only the latch tail clocked, the cross-coupled PMOS lift both outputs toward
+       VDD - abs(Vtp) between decisions and creep higher over long idles, so the first delay term
+       measured from VDD/2 is wrong and depends on the idle time.
+     - A clocked header on the latch PMOS pair, off while SAE is low. The first delay term starts
+       from the measured rest level.
+     - The first-delay-term test at tt and ff after 4 ns and 320 ns resets.
+   * - R8
+     - serious
+     - About 2,400 kit MOSFETs with their internal nodes make a 480 ns run of the whole macro cost
+       25 to 95 minutes on one thread.
+     - The draft macro was timed first and the bench's time-out set from it. The bench gives an
+       explicit largest step and saves only the nets it reads.
+     - The CPU times recorded in the README.
+   * - R9
+     - moderate
+     - A trimmed split whose floor was 62 mV against the 60 mV limit, picked on a model held only to
+       15 percent of access time, fails with one femtofarad more on the read load.
+     - Step of 20 to 35 mV and a trimmed split of 70 to 120 mV as design targets. The model bench
+       prints its split beside the transistors'.
+     - The split row; the model bench is pending (``model``).
+   * - S1
+     - serious
+     - Second review. At a corner with split(0) = 30 mV and a step of 20 mV, the model fails code 0
+       and keeps code 2, but on silicon the amplifier resolves 30 mV, the search keeps code 1, and
+       the part runs at 50 mV, below the 60 mV floor.
+     - The split at code 0 is budgeted at 45 to 70 mV at every corner, so that code 1 gives at
+       least 65 mV. The trim search must be built to that rule.
+     - The split at code 1 from the trim sweep, bounded at 60 to 150 mV by a row of the project's
+       own; the trim search is pending (``trim_search``).
+   * - S2
+     - serious
+     - Second review. After a long idle the floating latch outputs leak to a rail. From VDD the first
+       delay term is far longer than budgeted; from 0 V the PMOS pair conducts as SAE rises and its
+       own mismatch can decide.
+     - The amplifier is benched with both outputs started at VDD and at VSS, at every corner, and
+       held to the offset and delay limits.
+     - The sense-idle bench and its rows.

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Sizing step of the column mux passes and the write driver."""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bitcell  # noqa: E402
+import kit  # noqa: E402
+from precharge import (cells, column, deck, device_sizes, edge, group_width, need, read_cell, read_path,  # noqa: E402
+                       resized, size_table, smallest_passing, source)
+
+READ_LAG = 0.015
+READ_SPLIT = 0.10
+WRITE_TIME = 0.4e-9
+WRITE_LEVEL = 0.1
+HOLD_LEVEL = 0.9
+WRITE_PULSE = 1.2e-9
+LOAD_STEP = 0.15
+
+READ_WIDTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
+PASS_WIDTHS = (0.42, 0.6, 0.84, 1.2, 1.68)
+STACK_WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0)
+HOLD_WIDTHS = (0.42, 0.6, 0.84, 1.0, 1.5, 2.0)
+
+READ_PASS = ["XR0", "XR1", "XR2", "XR3", "XRB0", "XRB1", "XRB2", "XRB3"]
+ISOLATION = ["XI", "XIB"]
+WRITE_PASS = ["XW0", "XW1", "XW2", "XW3", "XWB0", "XWB1", "XWB2", "XWB3"]
+STACK = ["XN1", "XN2", "XN3", "XN4"]
+HOLD = ["XP1", "XP2", "XH"]
+
+# devices of one bit, for the area of a write path choice
+PASS_COUNT = len(WRITE_PASS)
+STACK_COUNT = len(STACK)
+
+
+def widths(names, width):
+    return {name: width for name in names}
+
+
+def bitline_load(corner, swing=LOAD_STEP):
+    """Charge that a read bitline takes over a step of swing below VDD, divided by the swing (F).
+
+    The bitline carries its column, precharge (off), the selected mux leg, data line, amplifier input
+    and write driver (off), as in a read before SAE."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    body = [cells("bitcell", "precharge", "col_mux", "sense_amp", "write_driver")]
+    body += column("m_", "bl", "blb", {}, vdd=vdd)
+    body += read_path("m_", "bl", "blb")
+    body += [f"Vforce bl 0 pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {vdd - swing:g})", f"Vblb blb 0 {vdd:g}",
+             f"Vpreb PREB 0 {vdd:g}", "Vwren WREN 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
+             "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
+    control = ["tran 5p 3n", "meas tran charge integ i(Vforce) from=0.1n to=3n", 'echo "charge = $&charge"']
+    figures, _ = kit.run(deck("read bitline load", corner, body, control))
+    return abs(need(figures, "charge")) / swing
+
+
+def read_slew(corner, load=None):
+    """Cell read current over the read bitline load (V/s), with both parts."""
+    current = bitcell.read_current(corner, read_cell("bitcell"))
+    load = load if load is not None else bitline_load(corner)
+    return current / load, current, load
+
+
+def read_lag(corner, candidates):
+    """Data line lag behind the bitline at a split of READ_SPLIT, one copy for each read pass width.
+
+    Precharge ends at 0.25 ns, then row 0, which stores 0 on the BL side, is read at 0.5 ns."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    text = read_cell("col_mux")
+    body = [cells("bitcell", "precharge", "sense_amp", "write_driver")]
+    body += source("wl", "WL0", edge(vdd, 0.5e-9, True)) + source("preb", "PREB", edge(vdd, 0.25e-9, True))
+    body += ["Vwren WREN 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
+             "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
+    control = ["tran 5p 1.5n"]
+    for index, width in enumerate(candidates):
+        tag = f"r{index}_"
+        body.append(resized(text, f"col_mux_{index}", widths(READ_PASS + ISOLATION, width)))
+        body += column(tag, f"{tag}bl", f"{tag}blb", {0: "WL0"}, vdd=vdd)
+        body += read_path(tag, f"{tag}bl", f"{tag}blb", mux=f"col_mux_{index}")
+        control += [f"meas tran near{index} when v({tag}bl)={vdd - 0.05:.4g} fall=1",
+                    f"meas tran far{index} when v({tag}bl)={vdd - READ_SPLIT:.4g} fall=1",
+                    f"let lag{index} = v({tag}dl) - v({tag}bl)",
+                    f"meas tran gap{index} find lag{index} at=$&far{index}",
+                    f'echo "near{index} = $&near{index}"', f'echo "far{index} = $&far{index}"',
+                    f'echo "gap{index} = $&gap{index}"']
+    figures, _ = kit.run(deck("read pass lag", corner, body, control))
+    results = {}
+    for index, width in enumerate(candidates):
+        slew = (READ_SPLIT - 0.05) / (need(figures, f"far{index}") - need(figures, f"near{index}"))
+        results[width] = (need(figures, f"gap{index}"), slew)
+    return results
+
+
+def write_bench(corner, choices):
+    """Write of 0 over a stored 1 in row 0, one copy for each (pass, stack, hold) width choice.
+
+    Precharge ends at 0.25 ns, and WREN and WL0 rise together at 0.5 ns and stay for WRITE_PULSE. Returns, for each choice, the time
+    until both BL and DL are below WRITE_LEVEL of VDD, and the lowest level of BLB and DLB in the pulse."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    start = 0.5e-9
+    mux_text, driver_text = read_cell("col_mux"), read_cell("write_driver")
+    body = [cells("bitcell", "precharge", "sense_amp")]
+    pulse = [(0, 0), (start - 50e-12, 0), (start + 50e-12, vdd), (start + WRITE_PULSE - 50e-12, vdd),
+             (start + WRITE_PULSE + 50e-12, 0)]
+    body += source("wl", "WL0", pulse) + source("wren", "WREN", pulse)
+    body += source("preb", "PREB", edge(vdd, 0.25e-9, True))
+    body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0", "Vsae SAE 0 0",
+             f"Vsaeb SAEB 0 {vdd:g}"]
+    stop = start + WRITE_PULSE
+    control = [f"tran 5p {stop + 0.1e-9:.4g}"]
+    for index, (passes, stack, hold) in enumerate(choices):
+        tag = f"w{index}_"
+        body.append(resized(mux_text, f"col_mux_{index}", widths(WRITE_PASS, passes)))
+        sizes = widths(STACK, stack)
+        sizes.update(widths(HOLD, hold))
+        body.append(resized(driver_text, f"write_driver_{index}", sizes))
+        body += column(tag, f"{tag}bl", f"{tag}blb", {0: "WL0"}, stored={0: 1}, vdd=vdd)
+        body += read_path(tag, f"{tag}bl", f"{tag}blb", mux=f"col_mux_{index}", driver=f"write_driver_{index}")
+        level = WRITE_LEVEL * vdd
+        control += [f"meas tran bl{index} when v({tag}bl)={level:.4g} fall=1",
+                    f"meas tran dl{index} when v({tag}dl)={level:.4g} fall=1",
+                    f"meas tran blb{index} min v({tag}blb) from={start:.4g} to={stop:.4g}",
+                    f"meas tran dlb{index} min v({tag}dlb) from={start:.4g} to={stop:.4g}"]
+        control += [f'echo "{key}{index} = $&{key}{index}"' for key in ("bl", "dl", "blb", "dlb")]
+    figures, _ = kit.run(deck("write through the column", corner, body, control))
+    results = {}
+    for index, choice in enumerate(choices):
+        times = [figures.get(f"{key}{index}") for key in ("bl", "dl")]
+        pull = max(times) - start if all(time is not None for time in times) else math.inf
+        high = min(need(figures, f"blb{index}"), need(figures, f"dlb{index}"))
+        results[choice] = (pull, high / vdd)
+    return results
+
+
+def write_cost(choice):
+    passes, stack, _ = choice
+    return PASS_COUNT * passes + STACK_COUNT * stack
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    mux = device_sizes(read_cell("col_mux"))
+    driver = device_sizes(read_cell("write_driver"))
+    rows = []
+
+    # read lag at sf beside the write sweep at fs, hold pmos at the netlist size
+    hold_now = group_width(driver, HOLD)
+    choices = [(passes, stack, hold_now) for passes in PASS_WIDTHS for stack in STACK_WIDTHS]
+    half = len(choices) // 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(write_bench, "fs", choices[:half]), pool.submit(write_bench, "fs", choices[half:]),
+                pool.submit(read_lag, "sf", READ_WIDTHS)]
+        writes = {**runs[0].result(), **runs[1].result()}
+        lags = runs[2].result()
+    slew, current, load = read_slew("sf")
+
+    # read pass at the fastest slew
+    print(f"sf read: cell {current * 1e6:.1f} uA over {load * 1e15:.1f} fF, slew {slew * 1e-12 * 1e3:.3f} mV/ps")
+    print(f"data line lag at a {READ_SPLIT * 1e3:g} mV split, sf")
+    print("read and isolation w_um  lag_mV  bitline slew_mV/ps")
+    for width in READ_WIDTHS:
+        lag, measured = lags[width]
+        print(f"{width:23.3g}  {lag * 1e3:6.1f}  {measured * 1e-12 * 1e3:8.3f}")
+    read = smallest_passing(READ_WIDTHS, lags, lambda result: abs(result[0]) <= READ_LAG)
+    reason = f"data line within {abs(lags[read][0]) * 1e3:.1f} mV of the bitline at the sf slew"
+    rows.append(("read pass XR XRB", read, group_width(mux, READ_PASS), reason))
+    rows.append(("isolation XI XIB", read, group_width(mux, ISOLATION), "in series with the read pass, same width"))
+    print()
+
+    # write pass and stack at the hard-write corner
+    print(f"write of 0, both BL and DL below {WRITE_LEVEL * 100:g} percent of VDD, fs (ps)")
+    print("pass w_um \\ stack w_um " + "".join(f"{stack:8.3g}" for stack in STACK_WIDTHS))
+    for passes in PASS_WIDTHS:
+        print(f"{passes:23.3g} " + "".join(f"{writes[(passes, stack, hold_now)][0] * 1e12:8.0f}"
+                                           for stack in STACK_WIDTHS))
+    passing = [choice for choice in choices if writes[choice][0] <= WRITE_TIME]
+    if not passing:
+        raise SystemExit("no write pass and stack choice pulls the bitline down in time at fs")
+    chosen = min(passing, key=lambda choice: (write_cost(choice), choice))
+    passes, stack, _ = chosen
+    pull = writes[chosen][0]
+    rows.append(("write pass XW XWB", passes, group_width(mux, WRITE_PASS),
+                 f"least area with bl and dl under {WRITE_LEVEL * 100:g} percent in {pull * 1e12:.0f} ps at fs"))
+    rows.append(("write stack XN1-XN4", stack, group_width(driver, STACK), "with the write pass above"))
+    print()
+
+    # hold pmos at the chosen write path
+    holds = write_bench("fs", [(passes, stack, hold) for hold in HOLD_WIDTHS])
+    print(f"lowest high side (BLB, DLB) in a {WRITE_PULSE * 1e9:g} ns write at fs")
+    print("hold pmos w_um  low_fraction_of_vdd  pull_ps")
+    for hold in HOLD_WIDTHS:
+        pull, high = holds[(passes, stack, hold)]
+        print(f"{hold:14.3g}  {high:19.3f}  {pull * 1e12:7.0f}")
+    hold = smallest_passing(HOLD_WIDTHS, {hold: holds[(passes, stack, hold)] for hold in HOLD_WIDTHS},
+                            lambda result: result[1] >= HOLD_LEVEL and result[0] <= WRITE_TIME)
+    rows.append(("hold XP1 XP2 XH", hold, hold_now,
+                 f"high side above {holds[(passes, stack, hold)][1] * 100:.1f} percent of vdd at fs"))
+    print()
+    size_table(rows)
+
+
+if __name__ == "__main__":
+    main()
