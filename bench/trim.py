@@ -1,4 +1,4 @@
 """The trim code that the macro bench applies until the trim search picks one at each corner."""
 
-# picked from the trim sweep at tt: the first code of at least 50 mV, plus one step
-FIXED_CODE = 3
+# the smallest split of the trim sweep at tt, since no code reaches the 60 to 150 mV window yet
+FIXED_CODE = 0

@@ -1,4 +1,4 @@
-.subckt replica_column RWL PREB DET VDD VSS
+.subckt replica_column WLEN RWL DET VDD VSS
 
 * replica cells
 * twenty cells pull RBL down about twenty times faster than a read bitline falls
@@ -38,8 +38,20 @@ XG11 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 XG12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cwire_est_rwl RWL VSS 10f
 
+* replica wordline driver
+* driven straight from WLEN, so RWL leads the real wordlines by the NAND3 of their drivers
+XWAN RWLB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWAP RWLB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWBN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWBP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * precharge, the same block as a real column
-XPRE RBL RBLB PREB VDD precharge
+* gated by the delayed replica wordline, so it clamps RBL at VDD while RWL couples up through the twenty access gates
+XRDN RWLD1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRDP RWLD1 RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XREN RWLD RWLD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XREP RWLD RWLD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPRE RBL RBLB RWLD VDD precharge
 
 * dummy read load: the selected mux path, data line and amplifier input that a real bitline carries
 XLR RBL VSS LRD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,9 +66,7 @@ Cwire_est_rbl RBL VSS 5f
 Cwire_est_ldl LDL VSS 4f
 
 * detector
-* skewed high (wide nmos, narrow pmos) so it trips after a small drop of RBL
-XDN DETB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP DETB RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBN DET DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBP DET DETB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* skewed high (wide pmos, long nmos) so DET rises after a drop of RBL of about 0.5 V
+XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -51,7 +51,7 @@ def bitline_load(corner, swing=LOAD_STEP):
     body += column("m_", "bl", "blb", {}, vdd=vdd)
     body += read_path("m_", "bl", "blb")
     body += [f"Vforce bl 0 pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {vdd - swing:g})", f"Vblb blb 0 {vdd:g}",
-             f"Vpreb PREB 0 {vdd:g}", "Vwren WREN 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
+             f"Vpreb m_preb 0 {vdd:g}", "Vwren m_wren 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
              "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
     control = ["tran 5p 3n", "meas tran charge integ i(Vforce) from=0.1n to=3n", 'echo "charge = $&charge"']
     figures, _ = kit.run(deck("read bitline load", corner, body, control))
@@ -72,14 +72,15 @@ def read_lag(corner, candidates):
     vdd = kit.CORNERS[corner]["vdd"]
     text = read_cell("col_mux")
     body = [cells("bitcell", "precharge", "sense_amp", "write_driver")]
-    body += source("wl", "WL0", edge(vdd, 0.5e-9, True)) + source("preb", "PREB", edge(vdd, 0.25e-9, True))
-    body += ["Vwren WREN 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
+    body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
              "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
     control = ["tran 5p 1.5n"]
     for index, width in enumerate(candidates):
         tag = f"r{index}_"
         body.append(resized(text, f"col_mux_{index}", widths(READ_PASS + ISOLATION, width)))
-        body += column(tag, f"{tag}bl", f"{tag}blb", {0: "WL0"}, vdd=vdd)
+        body += source(f"{tag}wl", f"{tag}wl", edge(vdd, 0.5e-9, True))
+        body += source(f"{tag}preb", f"{tag}preb", edge(vdd, 0.25e-9, True)) + [f"V{tag}wren {tag}wren 0 0"]
+        body += column(tag, f"{tag}bl", f"{tag}blb", {0: f"{tag}wl"}, vdd=vdd)
         body += read_path(tag, f"{tag}bl", f"{tag}blb", mux=f"col_mux_{index}")
         control += [f"meas tran near{index} when v({tag}bl)={vdd - 0.05:.4g} fall=1",
                     f"meas tran far{index} when v({tag}bl)={vdd - READ_SPLIT:.4g} fall=1",
@@ -98,16 +99,15 @@ def read_lag(corner, candidates):
 def write_bench(corner, choices):
     """Write of 0 over a stored 1 in row 0, one copy for each (pass, stack, hold) width choice.
 
-    Precharge ends at 0.25 ns, and WREN and WL0 rise together at 0.5 ns and stay for WRITE_PULSE. Returns, for each choice, the time
-    until both BL and DL are below WRITE_LEVEL of VDD, and the lowest level of BLB and DLB in the pulse."""
+    Precharge ends at 0.25 ns, and WREN and WL0 rise together at 0.5 ns and stay for WRITE_PULSE.
+    Returns, for each choice, the time from WREN at 50 percent until both BL and DL are below WRITE_LEVEL
+    of VDD, and the lowest level of BLB and DLB in the pulse as a fraction of VDD."""
     vdd = kit.CORNERS[corner]["vdd"]
     start = 0.5e-9
     mux_text, driver_text = read_cell("col_mux"), read_cell("write_driver")
     body = [cells("bitcell", "precharge", "sense_amp")]
     pulse = [(0, 0), (start - 50e-12, 0), (start + 50e-12, vdd), (start + WRITE_PULSE - 50e-12, vdd),
              (start + WRITE_PULSE + 50e-12, 0)]
-    body += source("wl", "WL0", pulse) + source("wren", "WREN", pulse)
-    body += source("preb", "PREB", edge(vdd, 0.25e-9, True))
     body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0", "Vsae SAE 0 0",
              f"Vsaeb SAEB 0 {vdd:g}"]
     stop = start + WRITE_PULSE
@@ -118,19 +118,23 @@ def write_bench(corner, choices):
         sizes = widths(STACK, stack)
         sizes.update(widths(HOLD, hold))
         body.append(resized(driver_text, f"write_driver_{index}", sizes))
-        body += column(tag, f"{tag}bl", f"{tag}blb", {0: "WL0"}, stored={0: 1}, vdd=vdd)
+        body += source(f"{tag}wl", f"{tag}wl", pulse) + source(f"{tag}wren", f"{tag}wren", pulse)
+        body += source(f"{tag}preb", f"{tag}preb", edge(vdd, 0.25e-9, True))
+        body += column(tag, f"{tag}bl", f"{tag}blb", {0: f"{tag}wl"}, stored={0: 1}, vdd=vdd)
         body += read_path(tag, f"{tag}bl", f"{tag}blb", mux=f"col_mux_{index}", driver=f"write_driver_{index}")
         level = WRITE_LEVEL * vdd
-        control += [f"meas tran bl{index} when v({tag}bl)={level:.4g} fall=1",
+        control += [f"meas tran on{index} when v({tag}wren)={vdd / 2:.4g} rise=1",
+                    f"meas tran bl{index} when v({tag}bl)={level:.4g} fall=1",
                     f"meas tran dl{index} when v({tag}dl)={level:.4g} fall=1",
                     f"meas tran blb{index} min v({tag}blb) from={start:.4g} to={stop:.4g}",
                     f"meas tran dlb{index} min v({tag}dlb) from={start:.4g} to={stop:.4g}"]
-        control += [f'echo "{key}{index} = $&{key}{index}"' for key in ("bl", "dl", "blb", "dlb")]
+        control += [f'echo "{key}{index} = $&{key}{index}"' for key in ("on", "bl", "dl", "blb", "dlb")]
     figures, _ = kit.run(deck("write through the column", corner, body, control))
     results = {}
     for index, choice in enumerate(choices):
         times = [figures.get(f"{key}{index}") for key in ("bl", "dl")]
-        pull = max(times) - start if all(time is not None for time in times) else math.inf
+        on = need(figures, f"on{index}")
+        pull = max(times) - on if all(time is not None for time in times) else math.inf
         high = min(need(figures, f"blb{index}"), need(figures, f"dlb{index}"))
         results[choice] = (pull, high / vdd)
     return results

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing step of the bitline precharge and equalizer, with the netlist helpers that the column and timing steps share."""
+"""Sizing step of the bitline precharge and equalizer, and the netlist helpers of the column and timing steps."""
 
 import argparse
 import math
@@ -96,7 +96,8 @@ def resized(text, name, widths):
                 width = widths[match.group(1).upper()]
                 found.add(match.group(1).upper())
                 length = re.search(r"(?:^|\s)l=(\S+)", match.group(7)).group(1)
-                line = " ".join(match.group(i) for i in range(1, 7)) + f" w={width:.4g} l={length} {kit.junctions(width)}"
+                nodes = " ".join(match.group(i) for i in range(1, 7))
+                line = f"{nodes} w={width:.4g} l={length} {kit.junctions(width)}"
         lines.append(line)
     missing = set(widths) - found
     if missing:
@@ -176,7 +177,7 @@ def edge(vdd, at, rising, length=100e-12):
 
 
 def column(tag, bl, blb, wordlines, precharge="precharge", stored=None, vdd=1.8):
-    """One array column of ROWS cells on bl and blb with its wire estimate and precharge.
+    """One array column of ROWS cells on bl and blb with its wire estimate and precharge on <tag>preb.
 
     wordlines maps row to its node (others at 0). stored maps row to the level of the BL-side node;
     every other cell stores 0 on the BL side, which leaks the most onto bl."""
@@ -186,21 +187,23 @@ def column(tag, bl, blb, wordlines, precharge="precharge", stored=None, vdd=1.8)
         lines.append(f"X{tag}c{row} {bl} {blb} {wordlines.get(row, '0')} VDD 0 bitcell")
     lines.append(f"Cwire_est_{tag}bl {bl} 0 {BITLINE_WIRE_FF}f")
     lines.append(f"Cwire_est_{tag}blb {blb} 0 {BITLINE_WIRE_FF}f")
-    lines.append(f"X{tag}pc {bl} {blb} PREB VDD {precharge}")
+    lines.append(f"X{tag}pc {bl} {blb} {tag}preb VDD {precharge}")
     nodes = []
     for row in range(ROWS):
         high = stored.get(row, 0) > 0
         nodes.append(f"v(x{tag}c{row}.q)={vdd if high else 0:g} v(x{tag}c{row}.qb)={0 if high else vdd:g}")
-    lines.append(".nodeset " + " ".join(nodes))
+    lines.append(".ic " + " ".join(nodes))
     return lines
 
 
 def read_path(tag, bl, blb, mux="col_mux", driver="write_driver"):
-    """Selected mux leg 0 of bl and blb, data lines, amplifier input and write driver; other legs at VDD."""
-    return [f"X{tag}mx {bl} VDD VDD VDD {blb} VDD VDD VDD SEL0 0 0 0 SELB0 VDD VDD VDD SAE PREB "
+    """Selected mux leg 0 of bl and blb, data lines, amplifier input and write driver; other legs at VDD.
+
+    Each copy has its own <tag>preb and <tag>wren, so that copies never share an edge."""
+    return [f"X{tag}mx {bl} VDD VDD VDD {blb} VDD VDD VDD SEL0 0 0 0 SELB0 VDD VDD VDD SAE {tag}preb "
             f"{tag}dl {tag}dlb VDD 0 {mux}",
             f"X{tag}sa {tag}dl {tag}dlb SAE SAEB {tag}op {tag}on VDD 0 sense_amp",
-            f"X{tag}wd D WREN {tag}dl {tag}dlb VDD 0 {driver}"]
+            f"X{tag}wd D {tag}wren {tag}dl {tag}dlb VDD 0 {driver}"]
 
 
 def deck(title, corner, body, control):
@@ -215,36 +218,38 @@ def deck(title, corner, body, control):
 def restore_bench(corner, pullups, equalizer=None):
     """Restore of BL from 0 V after a write of 0, one copy for each pull-up width.
 
-    WREN and PREB fall together at 0.3 ns. Returns {width: (restore time, |BL - BLB| at the time limit)}."""
+    WREN and PREB fall together at 0.3 ns. Returns {width: (restore time from PREB at 50 percent,
+    |BL - BLB| at the time limit)}."""
     vdd = kit.CORNERS[corner]["vdd"]
     text = read_cell("precharge")
     sizes = device_sizes(text)
     start = 0.3e-9
     body = [cells("bitcell", "col_mux", "sense_amp", "write_driver")]
-    body += source("preb", "PREB", edge(vdd, start, False))
-    body += source("wren", "WREN", edge(vdd, start, False))
-    body += ["Vd D 0 0", "Vsel SEL0 0 {:g}".format(vdd), "Vselb SELB0 0 0", "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
+    body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0", "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
     control = ["tran 2p 1.2n"]
     for index, width in enumerate(pullups):
         widths = {"XM1": width, "XM2": width}
         widths["XM3"] = equalizer if equalizer else sizes["XM3"][0]
         body.append(resized(text, f"precharge_{index}", widths))
         tag = f"k{index}_"
+        body += source(f"{tag}preb", f"{tag}preb", edge(vdd, start, False))
+        body += source(f"{tag}wren", f"{tag}wren", edge(vdd, start, False))
         body += column(tag, f"{tag}bl", f"{tag}blb", {}, f"precharge_{index}", vdd=vdd)
         body += read_path(tag, f"{tag}bl", f"{tag}blb")
-        control += [f"meas tran up{index} when v({tag}bl)={vdd - RESTORE_WINDOW:.4g} rise=1",
+        control += [f"meas tran on{index} when v({tag}preb)={vdd / 2:.4g} fall=1",
+                    f"meas tran up{index} when v({tag}bl)={vdd - RESTORE_WINDOW:.4g} rise=1",
                     f"let pair{index} = v({tag}blb) - v({tag}bl)",
                     f"meas tran gap{index} find pair{index} at={start + RESTORE_TIME:.4g}",
                     f"meas tran low{index} find v({tag}bl) at={start - 0.1e-9:.4g}",
                     f'echo "up{index} = $&up{index}"', f'echo "gap{index} = $&gap{index}"',
-                    f'echo "low{index} = $&low{index}"']
+                    f'echo "low{index} = $&low{index}"', f'echo "on{index} = $&on{index}"']
     figures, _ = kit.run(deck("bitline restore after a write", corner, body, control))
     results = {}
     for index, width in enumerate(pullups):
         if need(figures, f"low{index}") > 0.1 * vdd:
             raise kit.SpiceError(f"bitline not written low before the restore at {corner}")
-        up = figures.get(f"up{index}")
-        restore = up - start if up is not None and up > start else math.inf
+        up, on = figures.get(f"up{index}"), need(figures, f"on{index}")
+        restore = up - on if up is not None and up > on else math.inf
         results[width] = (restore, abs(need(figures, f"gap{index}")))
     return results
 

@@ -20,42 +20,50 @@ DEVICES = {
            "reset load, restores fn to vdd well inside the 2 ns reset at ss"),
     "M2": ("FP", "SAE", "VDD", "VDD", "p", 1.0, 0.15,
            "reset load, same as m1"),
-    "M3": ("FN", "DL", "CS", "VSS", "n", 4.0, 0.5,
-           "input pair, 4/0.5 keeps the pair's share of offset sigma near 4 mV"),
-    "M4": ("FP", "DLB", "CS", "VSS", "n", 4.0, 0.5,
+    "M3": ("FN", "DL", "CS", "VSS", "n", 8.0, 0.5,
+           "input pair, 8/0.5 for 1.8 mV of threshold sigma and more gm per unit of current"),
+    "M4": ("FP", "DLB", "CS", "VSS", "n", 8.0, 0.5,
            "input pair, same as m3"),
-    "M5": ("CS", "SAE", "TAIL", "VSS", "n", 2.0, 0.15,
-           "clocked preamplifier tail, short so the common source falls within the sae edge"),
-    "M6": ("TAIL", "VDD", "HOLD", "VSS", "n", 2.0, 0.15,
-           "third tail, always on, passes the hold reset up to the tail node"),
+    "M5": ("CS", "SAE", "TAIL", "VSS", "n", 4.0, 0.15,
+           "clocked preamplifier tail, wide so fn and fp split before the latch fires at fs"),
+    "M6": ("TAIL", "VDD", "HOLD", "VSS", "n", 4.0, 0.15,
+           "third tail, always on, same width as m5 so it adds no drop"),
     "M7": ("HOLD", "SAEB", "VSS", "VSS", "n", 1.0, 0.15,
            "resets the held-charge node to ground while sae is low"),
     "M8": ("HOLD", "VDD", "HOLD", "VSS", "n", 1.0, 0.5,
            "mos capacitor in inversion, sized at ss so the preamplifier stops with its outputs held"),
-    "M9": ("OUTN", "FP", "LT", "VSS", "n", 2.0, 0.15,
-           "latch input, small so a preamplifier difference steers current and the mid-rail rest holds"),
-    "M10": ("OUTP", "FN", "LT", "VSS", "n", 2.0, 0.15,
+    "M9": ("OUTN", "FP", "LT", "VSS", "n", 2.0, 0.3,
+           "latch input, 0.3 long halves its threshold sigma for little load on fp"),
+    "M10": ("OUTP", "FN", "LT", "VSS", "n", 2.0, 0.3,
             "latch input, same as m9"),
-    "M11": ("OUTN", "OUTP", "LT", "VSS", "n", 1.0, 0.15,
-            "cross-coupled nmos, holds the low output after the decision"),
-    "M12": ("OUTP", "OUTN", "LT", "VSS", "n", 1.0, 0.15,
+    "M11": ("OUTN", "OUTP", "LT", "VSS", "n", 1.0, 0.3,
+            "cross-coupled nmos, 0.3 long because a 1/0.15 device has 23 mV of threshold sigma"),
+    "M12": ("OUTP", "OUTN", "LT", "VSS", "n", 1.0, 0.3,
             "cross-coupled nmos, same as m11"),
-    "M13": ("LT", "SAE", "VSS", "VSS", "n", 5.0, 0.15,
-            "latch tail, sets t1 from the rest level, 0.25 ns at fs for a 50 mV input"),
-    "M15": ("OUTN", "OUTP", "HD", "VDD", "p", 3.0, 0.15,
-            "cross-coupled pmos, carries the regeneration once the outputs fall"),
-    "M16": ("OUTP", "OUTN", "HD", "VDD", "p", 3.0, 0.15,
+    "M13": ("LT", "LEN", "VSS", "VSS", "n", 4.0, 0.15,
+            "latch tail, sets t1 from the rest level, fired one stage after sae"),
+    "M15": ("OUTN", "OUTP", "HD", "VDD", "p", 6.0, 0.15,
+            "cross-coupled pmos, wide for matching and for the regeneration at fs"),
+    "M16": ("OUTP", "OUTN", "HD", "VDD", "p", 6.0, 0.15,
             "cross-coupled pmos, same as m15"),
-    "M17": ("HD", "SAEB", "VDD", "VDD", "p", 5.0, 0.15,
-            "clocked header, off while sae is low so the outputs rest at mid-rail"),
+    "M17": ("HD", "LENB", "VDD", "VDD", "p", 8.0, 0.15,
+            "clocked header, fired after the latch tail so the pmos pair regenerates last"),
     "M14N": ("OUTP", "SAEB", "OUTN", "VSS", "n", 5.0, 0.15,
              "transmission gate nmos, wide for a low threshold at ss with vdd/2 source bias"),
     "M14P": ("OUTP", "SAE", "OUTN", "VDD", "p", 1.0, 0.15,
              "transmission gate pmos, equalizes the first part of the swing"),
-    "M18": ("FN", "OUTP", "LT", "VSS", "n", 0.42, 0.15,
-            "releases fn once outp wins, so m10 stops drawing current from the high output"),
-    "M19": ("FP", "OUTN", "LT", "VSS", "n", 0.42, 0.15,
+    "M18": ("FN", "OUTP", "LT", "VSS", "n", 0.42, 1.0,
+            "releases fn once outp wins, long so it barely loads fn while the outputs sit at mid-rail"),
+    "M19": ("FP", "OUTN", "LT", "VSS", "n", 0.42, 1.0,
             "releases fp once outn wins, same as m18"),
+    "M21": ("LEN", "SAEB", "VDD", "VDD", "p", 1.0, 0.15,
+            "latch enable, one inverter from saeb so the preamplifier leads the latch tail"),
+    "M22": ("LEN", "SAEB", "VSS", "VSS", "n", 0.42, 0.15,
+            "latch enable pull-down, turns the latch tail off as sae falls"),
+    "M23": ("LENB", "LEN", "VDD", "VDD", "p", 1.0, 0.15,
+            "header enable pull-up, turns the header off as sae falls"),
+    "M24": ("LENB", "LEN", "VSS", "VSS", "n", 1.0, 0.15,
+            "header enable, one stage after the latch tail"),
 }
 
 PORTS = "DL DLB SAE SAEB OUTP OUTN VDD VSS"
@@ -118,7 +126,7 @@ def latch_bench(corner, reset_ns=4.0, tail_width=None, split=0.05, devices=None)
         devices["M13"] = tuple(spec)
     cell = subcircuit(devices)
     tail = device_line("M13", devices["M13"])
-    cell = cell.replace(tail, tail.replace(" LT SAE ", " LTI SAE ", 1) + "\nVTAIL LT LTI 0")
+    cell = cell.replace(tail, tail.replace(" LT LEN ", " LTI LEN ", 1) + "\nVTAIL LT LTI 0")
     vdd = kit.CORNERS[corner]["vdd"]
     first = 0.3
     second = first + 1.0 + reset_ns
@@ -159,8 +167,9 @@ set num_threads=1
 tran 2p {stop:g}n
 let half = 0.5 * v(vdd)[0]
 let tenth = 0.1 * v(vdd)[0]
-meas tran start when v(sae)=$&tenth rise=2
-meas tran edge when v(sae)=$&half rise=2
+* the latch tail fires on len, one stage after sae, so t1 is timed from len
+meas tran start when v(xdut.len)=$&tenth rise=2
+meas tran edge when v(xdut.len)=$&half rise=2
 let common = 0.5 * (v(outp) + v(outn))
 meas tran rest find common at=$&start
 let until = edge + 0.5e-9

@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import bitcell  # noqa: E402
 import column  # noqa: E402
 import kit  # noqa: E402
 from precharge import (NETLIST, NetlistError, cells, deck, device_sizes, edge, need, read_cell,  # noqa: E402
@@ -22,7 +21,6 @@ STAGES = 7
 STACK_COUNTS = (1, 2, 3, 4, 6, 8)
 SENSE_INPUT = 0.050
 RESOLVED = 0.8
-SET_PULSE_NEED = 3
 WORKERS = 2
 
 # estimated wire of SAE and SAEB along the sense row, four groups of four columns
@@ -119,8 +117,8 @@ def replica_statics(corner):
     """Detector trip level (V) and the read current of one replica cell (A)."""
     vdd = kit.CORNERS[corner]["vdd"]
     body = [cells("replica_cell", "precharge", "replica_column"),
-            f"Xtrip 0 VDD dtrip VDD 0 replica_column", "Vtrip xtrip.rbl 0 0",
-            f"Xone rone VDD VDD 0 replica_cell", f"Vone rone 0 {vdd:g}"]
+            "Xtrip 0 VDD dtrip VDD 0 replica_column", "Vtrip xtrip.rbl 0 0",
+            "Xone rone VDD VDD 0 replica_cell", f"Vone rone 0 {vdd:g}"]
     control = ["op", "let current = -i(Vone)", 'echo "replica_current = $&current"',
                f"dc Vtrip 0 {vdd:g} 0.002", f"meas dc trip when v(dtrip)={vdd / 2:.4g} cross=1",
                'echo "trip = $&trip"']
@@ -134,7 +132,6 @@ def timing_bench(corner, trip):
     half = vdd / 2
     swing = vdd - trip
     step = f"pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {trip:.4g})"
-    rails = f"0 {vdd:g}"
     body = [cells("replica_cell", "precharge", "replica_column", "delay_stage", "delay_chain", "control",
                   "col_mux", "sense_amp", "sense_row")]
 
@@ -146,14 +143,18 @@ def timing_bench(corner, trip):
     body += source("rwl", "rwl", edge(vdd, 0.6e-9, True)) + source("rpre", "rpre", edge(vdd, 0.3e-9, True))
     body += source("clk", "clk", edge(vdd, 0.4e-9, True))
     body += ["Xrun rwl rpre det VDD 0 replica_column", "Xchain det 0 0 0 tap tap7 VDD 0 delay_chain",
-             f"Xctl clk VDD 0 tap tap7 0 preb wlen wren sae saeb qlat VDD 0 control"]
+             "Xctl clk VDD 0 tap tap7 0 preb wlen wren sae saeb qlat VDD 0 control"]
     body += sense_load("a", "sae", "saeb", "preb", vdd, vdd)
 
     # QLAT after SAE and the amplifier decision, SAE from a tap edge at 1.5 ns
     body += source("qtap", "qtap", edge(vdd, 1.5e-9, True)) + source("qclk", "qclk", edge(vdd, 0.4e-9, True))
-    body += [f"Xq qclk VDD 0 qtap 0 0 qpreb qwlen qwren qsae qsaeb qqlat VDD 0 control",
-             f".nodeset v(xq.act)=0 v(xq.actb)={vdd:g}"]
+    body += ["Xq qclk VDD 0 qtap 0 0 qpreb qwlen qwren qsae qsaeb qqlat VDD 0 control",
+             f".ic v(xq.act)=0 v(xq.actb)={vdd:g}"]
     body += sense_load("b", "qsae", "qsaeb", "qpreb", vdd, vdd - SENSE_INPUT)
+    if (NETLIST / "out_latch.sp").exists():
+        body.append(read_cell("out_latch"))
+        body += [f"Xlatch{k} boutp{k} boutn{k} qqlat q{k} VDD 0 out_latch" for k in range(4)]
+        body += [f"Cq{k} q{k} 0 20f" for k in range(4)]
 
     control = ["tran 5p 4n",
                "meas tran qload integ i(Vload) from=0.1n to=1.5n", "meas tran qcell integ i(Vcell) from=0.1n to=1.5n"]
@@ -163,12 +164,14 @@ def timing_bench(corner, trip):
                 f"meas tran tsae when v(sae)={half:.4g} cross=1 td=$&ttrip",
                 f"meas tran qsaeup when v(qsae)={half:.4g} rise=1 td=1.2n",
                 f"meas tran qlatup when v(qqlat)={half:.4g} rise=1 td=1.2n",
+                "let spread = abs(v(boutp0) - v(boutn0))",
+                f"meas tran resolved when spread={RESOLVED * vdd:.4g} rise=1 td=1.2n",
                 "let decide = v(boutp0) - v(boutn0)",
-                f"meas tran resolved when decide={RESOLVED * vdd:.4g} rise=1 td=1.2n",
+                "meas tran decided find decide at=3.9n",
                 f"meas tran setlow when v(xq.sb)={half:.4g} fall=1",
                 f"meas tran sethigh when v(xq.sb)={half:.4g} rise=1 td=0.4n",
                 "meas tran actset find v(xq.act) at=1.2n"]
-    names = (["qload", "qcell", "ttrip", "twl", "before", "tsae", "qsaeup", "qlatup", "resolved", "setlow",
+    names = (["qload", "qcell", "ttrip", "twl", "before", "tsae", "qsaeup", "qlatup", "resolved", "decided", "setlow",
               "sethigh", "actset"])
     control += [f'echo "{name} = $&{name}"' for name in names]
     figures, _ = kit.run(deck("replica, chain and control timing", corner, body, control))
@@ -179,6 +182,7 @@ def timing_bench(corner, trip):
     result["sae_before_trip"] = need(figures, "before") / vdd
     result["qlat_delay"] = need(figures, "qlatup") - need(figures, "qsaeup")
     result["resolve"] = need(figures, "resolved") - need(figures, "qsaeup")
+    result["decision_right"] = need(figures, "decided") > 0
     result["set_pulse"] = need(figures, "sethigh") - need(figures, "setlow")
     result["act_set"] = need(figures, "actset") / vdd
     return result
@@ -259,7 +263,7 @@ def wlen_margin(corner):
     body.append("Xrwl VDD VDD wlen rwl VDD 0 wl_driver")
     body += source("tap", "tap", [(0, 0), (1.55e-9, 0), (1.65e-9, vdd), (2.05e-9, vdd), (2.15e-9, 0)])
     body += ["Xctl clk VDD 0 tap 0 rwl preb wlen wren sae saeb qlat VDD 0 control",
-             f".nodeset v(xctl.act)=0 v(xctl.actb)={vdd:g}"]
+             f".ic v(xctl.act)=0 v(xctl.actb)={vdd:g}"]
     control = ["tran 2p 4.5n"]
     for group in (0, 1):
         for k in (0, 3):
@@ -298,13 +302,14 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(corner_figures, corners))
-        sweep = pool.submit(stack_sweep, "tt") if "tt" in corners else None
+        sweep = pool.submit(stack_sweep, "tt") if "tt" in corners and stacks_now else None
         margins = {corner: pool.submit(wlen_margin, corner) for corner in ("tt", "fs") if corner in corners}
         sweep = sweep.result() if sweep else None
         margins = {corner: future.result() for corner, future in margins.items()}
 
     # replica column and detector
-    print(f"replica column: {replicas} cells, detector trip and loads")
+    print(f"replica column: {replicas} cells, detector trip and loads (the last column times RBL from RWL at 50 "
+          "percent to the trip, as a check of the formula)")
     print("corner  vdd   trip_V  C_RBL_fF  cell_fF  C_BL_fF  I_cell_uA  I_rep/I_cell  s_replica_mV  "
           "slew x t_trip_mV")
     for corner in corners:
@@ -328,12 +333,23 @@ def main():
               f"{r['step'] * 1e3:7.1f}  {r['shared'] * 1e12:11.1f}  {r['sae_edge']:8s}  {r['s_shared'] * 1e3:18.1f}")
     print()
 
+    falling = [corner for corner in corners if results[corner]["sae_edge"] == "falls"]
+    if falling:
+        print(f"SAE is high before the trip and falls at it at {', '.join(falling)}: DET follows RBL through two "
+              "inverters, so the chain and SAE see a falling edge")
+        print()
+
     print("split budget (mV)")
     print("corner  s_replica  slew x t_shared  split(0)  step")
     for corner in corners:
         r = results[corner]
         print(f"{corner:6}  {r['s_replica'] * 1e3:9.1f}  {r['s_shared'] * 1e3:15.1f}  "
               f"{(r['s_replica'] + r['s_shared']) * 1e3:8.1f}  {r['step'] * 1e3:4.1f}")
+    corner, value = worst_corner({corner: results[corner]["s_replica"] + results[corner]["s_shared"]
+                                  for corner in corners}, larger_is_worse=True)
+    print(f"largest split(0) at {corner}: {value * 1e3:.1f} mV")
+    corner, value = worst_corner({corner: results[corner]["step"] for corner in corners}, larger_is_worse=False)
+    print(f"smallest step at {corner}: {value * 1e3:.1f} mV")
     print()
 
     rows = []
@@ -346,6 +362,11 @@ def main():
         else:
             rows.append(("replica cells", math.ceil(wanted), replicas,
                          f"{REPLICA_TARGET * 1e3:g} mV at the detector trip at tt"))
+    if not stacks_now:
+        print("delay_stage has no cell stack, so the stack count is not swept")
+        print("stage delay for a 25 mV step: " + ", ".join(
+            f"{corner} {STEP_TARGET / results[corner]['slew'] * 1e12:.0f} ps" for corner in corners))
+        print()
     if sweep:
         steps = {count: split_step(results["tt"]["slew"], delay) for count, delay in sweep.items()}
         print("stage stacks at tt  stage_rise_ps  step_mV")
@@ -353,6 +374,11 @@ def main():
             print(f"{count:18d}  {sweep[count] * 1e12:13.1f}  {steps[count] * 1e3:7.1f}")
         print()
         best = stacks_for_step(steps)
+        if abs(steps[best] - STEP_TARGET) > 0.25 * STEP_TARGET:
+            print(f"no stack count gives {STEP_TARGET * 1e3:g} mV at tt, the stage delay levels off at "
+                  f"{min(sweep.values()) * 1e12:.0f} ps against {STEP_TARGET / results['tt']['slew'] * 1e12:.0f} ps "
+                  "needed at this slew")
+            print()
         rows.append(("delay stage cell stacks", best, stacks_now,
                      f"step {steps[best] * 1e3:.1f} mV at tt, nearest {STEP_TARGET * 1e3:g} mV"))
     if rows:
@@ -368,17 +394,14 @@ def main():
             print(f"  wlen rises {margin * 1e12:.0f} ps after the last predecoder line at {corner}")
     for corner in corners:
         r = results[corner]
-        print(f"  {corner}: set pulse {r['set_pulse'] * 1e12:.0f} ps (access latch at {r['act_set']:.2f} vdd after it), "
+        print(f"  {corner}: set pulse {r['set_pulse'] * 1e12:.0f} ps, access latch at {r['act_set']:.2f} vdd, "
               f"qlat {r['qlat_delay'] * 1e12:.0f} ps after sae, amplifier resolves {SENSE_INPUT * 1e3:g} mV in "
-              f"{r['resolve'] * 1e12:.0f} ps, margin {(r['qlat_delay'] - r['resolve']) * 1e12:.0f} ps")
+              f"{r['resolve'] * 1e12:.0f} ps, margin {(r['qlat_delay'] - r['resolve']) * 1e12:.0f} ps"
+              + ("" if r["decision_right"] else ", WRONG DECISION (outp low for dl above dlb)"))
     if "fs" in results:
         fs = results["fs"]
-        print(f"  fs: qlat margin over the amplifier {(fs['qlat_delay'] - fs['resolve']) * 1e12:.0f} ps")
-    corner, value = worst_corner({corner: results[corner]["s_replica"] + results[corner]["s_shared"]
-                                  for corner in corners}, larger_is_worse=True)
-    print(f"  largest split(0) at {corner}: {value * 1e3:.1f} mV")
-    corner, value = worst_corner({corner: results[corner]["step"] for corner in corners}, larger_is_worse=False)
-    print(f"  smallest step at {corner}: {value * 1e3:.1f} mV")
+        print(f"  fs: set pulse {fs['set_pulse'] * 1e12:.0f} ps, qlat margin over the amplifier "
+              f"{(fs['qlat_delay'] - fs['resolve']) * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":
