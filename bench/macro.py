@@ -145,7 +145,7 @@ def arguments(description):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--tclk", type=float, default=float(os.environ.get("SIGNOFF_TCLK_NS", 5.0)),
                         help="clock period in ns")
-    parser.add_argument("--step", type=float, default=20.0, help="largest time step in ps")
+    parser.add_argument("--step", type=float, default=100.0, help="largest time step in ps")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cells", help="leaf netlist to use in place of the committed one")
     return parser

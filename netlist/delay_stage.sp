@@ -1,7 +1,6 @@
 .subckt delay_stage IN OUT VDD VSS
-* inverter pair of about 45 ps at tt, so one step adds about 25 mV at the cell's 0.5 mV/ps
-* the first pull-down is lengthened so the step follows the slow-nmos corners, as the cell does
-XAN M IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter pair, the shortest step the tap mux load allows (about 45 ps at tt)
+XAN M IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAP M IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBN OUT M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBP OUT M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
