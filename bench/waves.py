@@ -110,19 +110,26 @@ def judge(path, accesses, period_ns, start_ns, vdd):
             if got != expected or abs(level - half) < 0.3 * vdd:
                 errors += 1
                 continue
+            if int(sample(time, q, edge) > half) == expected:
+                # Q already held this value (only the first read can, after the dummy cycle), so it has no edge to time
+                continue
             moment = crossing(time, q, half, edge, following, bool(expected))
             if moment is None:
-                # Q already held this value; the alternating read order should prevent it
                 errors += 1
                 continue
             latest = moment if latest is None else max(latest, moment)
-        figures.append(("access_ns", ((latest - clock) if latest is not None else period) * 1e9))
+        if latest is not None:
+            figures.append(("access_ns", (latest - clock) * 1e9))
 
         sense = crossing(time, waves["v(xdut.sae)"], half, edge, following, True)
         for bit in range(4):
             if sense is None:
                 figures.append(("split_mv", 0.0))
                 continue
+            outp = sample(time, waves[f"v(xdut.outp{bit})"], sense)
+            outn = sample(time, waves[f"v(xdut.outn{bit})"], sense)
+            figures.append(("rest_v", (outp + outn) / 2))
+            figures.append(("rest_difference_mv", abs(outp - outn) * 1e3))
             c = column(word, bit)
             split = sample(time, waves[f"v(xdut.bl{c})"], sense) - sample(time, waves[f"v(xdut.blb{c})"], sense)
             sign = 1 if (data >> bit) & 1 else -1

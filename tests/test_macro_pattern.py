@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "sizing"))
+import macro  # noqa: E402
+import trim_sweep  # noqa: E402
+
+
+def test_pattern_counts():
+    accesses = macro.pattern()
+    writes = [access for access in accesses if access[0]]
+    reads = [access for access in accesses if not access[0]]
+    assert len(writes) == 64 + 8 and len(reads) == 16 + 8
+    assert sorted(word for _, word, _ in writes[:64]) == list(range(64))
+
+
+def test_checkerboard_is_physical():
+    for write, word, data in macro.pattern()[:64]:
+        row, column_group = word >> 2, word & 3
+        for bit in range(4):
+            column = 4 * bit + column_group
+            assert (data >> bit) & 1 == (row + column) % 2
+
+
+def test_reads_alternate_and_cover_rows_and_groups():
+    reads = [(word, data) for write, word, data in macro.pattern() if not write]
+    values = [data for _, data in reads]
+    assert all(a != b for a, b in zip(values, values[1:]))
+    assert {word >> 2 for word, _ in reads[:16]} == set(range(16))
+    assert {word & 3 for word, _ in reads[:16]} == set(range(4))
+    assert all((a >> 2) != (b >> 2) for (a, _), (b, _) in zip(reads, reads[1:]))
+
+
+def test_inverse_reads_return_what_was_written():
+    accesses = macro.pattern()
+    written = {word: data for write, word, data in accesses[80:88]}
+    assert all(written[word] == data for write, word, data in accesses[88:])
+
+
+def test_trim_sweep_reads_each_code_once():
+    cycles, codes = trim_sweep.accesses()
+    reads = [code for (write, _, _), code in zip(cycles, codes) if not write]
+    assert reads == list(range(8))

@@ -1,0 +1,87 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import table  # noqa: E402
+import waves  # noqa: E402
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_crossing_rising_and_falling():
+    time = np.linspace(0, 1e-9, 101)
+    ramp = time * 1.8e9
+    assert waves.crossing(time, ramp, 0.9, 0, 1e-9, True) == pytest.approx(0.5e-9)
+    assert waves.crossing(time, ramp, 0.9, 0, 1e-9, False) is None
+    assert waves.crossing(time, 1.8 - ramp, 0.9, 0, 1e-9, False) == pytest.approx(0.5e-9)
+
+
+def test_crossing_respects_window():
+    time = np.linspace(0, 2e-9, 201)
+    pulse = np.where((time > 0.3e-9) & (time < 0.6e-9), 1.8, 0.0)
+    assert waves.crossing(time, pulse, 0.9, 0.7e-9, 2e-9, True) is None
+    assert waves.crossing(time, pulse, 0.9, 0, 2e-9, True) == pytest.approx(0.305e-9, abs=0.01e-9)
+
+
+def test_energy_known_answer_and_sign():
+    # 1 mA drawn for 2 ns from 1.8 V is 3.6 pJ; ngspice gives the source current as negative
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where((time >= 1e-9) & (time <= 3e-9), -1e-3, 0.0)
+    assert waves.energy(time, current, 1.8, 0, 4e-9) == pytest.approx(3.6e-12, rel=0.02)
+    assert waves.energy(time, -current, 1.8, 0, 4e-9) == pytest.approx(-3.6e-12, rel=0.02)
+    assert waves.energy(time, current, 1.8, 0, 2e-9) == pytest.approx(1.8e-12, rel=0.02)
+
+
+def test_column_of_each_bit():
+    assert [waves.column(0, bit) for bit in range(4)] == [0, 4, 8, 12]
+    assert [waves.column(7, bit) for bit in range(4)] == [3, 7, 11, 15]
+
+
+def test_read_missing_and_garbled(tmp_path):
+    with pytest.raises(waves.WaveError):
+        waves.read(tmp_path / "none.data")
+    bad = tmp_path / "bad.data"
+    bad.write_text("time v(a)\n0 0.1\n1e-9 x\n2e-9 0.3\n")
+    with pytest.raises(waves.WaveError):
+        waves.read(bad)
+    short = tmp_path / "short.data"
+    short.write_text("time v(a) v(b)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    with pytest.raises(waves.WaveError):
+        waves.read(short)
+    backwards = tmp_path / "backwards.data"
+    backwards.write_text("time v(a)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(waves.WaveError):
+        waves.read(backwards)
+
+
+def test_judge_needs_its_nets(tmp_path):
+    path = tmp_path / "w.data"
+    time = np.linspace(0, 10e-9, 11)
+    write(path, ["time", "v(clk)"], [time, time * 0])
+    with pytest.raises(waves.WaveError):
+        waves.judge(path, [(False, 0, 0)], 5.0, 0.0, 1.8)
+
+
+def test_table_picks_worst_in_both_orders():
+    base = {"bit_errors": [0], "read_energy_pj": [1.0], "write_energy_pj": [2.0], "qlat_preb_margin_ns": [0.3, 0.1],
+            "code": [1]}
+    for access, split in (([1.0, 2.0], [70.0, 90.0]), ([2.0, 1.0], [90.0, 70.0])):
+        rows = dict((name, value) for name, value, _ in table.rows(base | {"access_ns": access, "split_mv": split}))
+        assert rows["read access, worst (ns)"] == "2.000"
+        assert rows["bitline split at SAE, least (mV)"] == "70.0"
+        assert rows["bitline split at SAE, most (mV)"] == "90.0"
+        assert rows["QLAT to PREB margin, least (ns)"] == "0.100"
+
+
+def test_table_missing_figure_fails():
+    with pytest.raises(ValueError):
+        table.rows({"bit_errors": [0]})
+    assert table.figures("access_ns = 1.5\nnoise\nsplit_mv = 7e1\n") == {"access_ns": [1.5], "split_mv": [70.0]}
