@@ -14,11 +14,11 @@ XRD3 D3 CLK DR3 DR3B VDD VSS dff
 XRWE WE CLK WER WERB VDD VSS dff
 
 * control and timing
-XCTL CLK CE WER TAP TAP7 WLR PREB WLEN WREN SAE SAEB QLAT ACTD VDD VSS control
+XCTL CLK CE WER TAP TAP7 WLR PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
 * a copy of one wordline driver and its load holds precharge off until the real wordlines have fallen
 XWLR VDD VDD WLEN WLR VDD VSS wl_driver
 Cwire_est_wlr WLR VSS 100f
-XREP ACTD RWL DET VDD VSS replica_column
+XREP ACT RWL DET VDD VSS replica_column
 XDLY DET TRIM0 TRIM1 TRIM2 TAP TAP7 VDD VSS delay_chain
 
 * decoders

@@ -39,10 +39,10 @@ XG12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 Cwire_est_rwl RWL VSS 10f
 
 * replica wordline driver
-* started from the access latch ahead of WLEN, so the replica leads the real wordlines by about 0.3 ns at tt,
-* which takes back part of the detector, tap mux and SAE driver delay that every code shares
-XWAN RWLB START VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWAP RWLB START VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* started from the access latch, so the replica leads the real wordlines by about 0.3 ns at tt, which takes back
+* part of the detector, tap mux and SAE driver delay that every code shares
+XWAN RWLB START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWAP RWLB START VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWBN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XWBP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
