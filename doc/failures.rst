@@ -39,9 +39,30 @@ fell to 2.1 V, and this remains a cost in the shared delay.
 Split above its window
 ----------------------
 With the 25 uA cell, the detector, tap mux and SAE driver that every code shares put the split at
-code 0 near 200 mV at tt (trim sweep, schematic), against 60 to 150 mV. Leading the replica
-wordline from the access latch took it from 300 mV to 200 mV. It is open, listed in
-``signoff/pending``.
+code 0 near 300 mV at tt (trim sweep, schematic), against 60 to 150 mV. Three attempts are recorded,
+each measured with ``make trim-sweep CORNER=tt``.
+
+1. The replica wordline was started ahead of WLEN, from a buffered copy of the access latch:
+   300 mV to 198 mV at code 0.
+2. The transmission-gate tap mux (257 ps with its buffer) became a static nand, nand4 and nor2
+   tree, and the replica driver was resized: 198 mV to 181 mV.
+3. The replica wordline was started from the access latch itself, and the delay stages were
+   widened: 181 mV to 134 mV.
+
+At tt code 0 is now inside the window, but the steps are 4 to 60 mV against the split budget's 20 to
+35 mV, and at ss and sf the whole range of codes lies above 150 mV, because the logic path scales
+with the corner differently from the cell. The row is listed in ``signoff/pending`` with its figures.
+
+Energy per access
+-----------------
+A read at tt takes 7.9 pJ and a write 6.7 pJ, against 2.5 pJ. A copy of the trim-sweep run at tt
+with the top level's supply split by block (a diagnostic run on the netlist before the static tap mux,
+not committed) gave for a read: control
+1.8 pJ, sense row 1.4 pJ, replica column 1.0 pJ, precharge 0.7 pJ, wordline drivers 0.6 pJ, the
+wordline copy that times precharge 0.56 pJ, registers 0.6 pJ, delay chain 0.34 pJ, decoders 0.6 pJ,
+output latches 0.2 pJ. The long access devices make every wordline about 100 fF, the replica wordline
+carries 32 of them, and the enables are driven hard to keep the shared path short. No single block
+carries the excess, so the row is open and listed.
 
 Sense amplifier latch in series
 -------------------------------
@@ -62,7 +83,15 @@ Sense amplifier after a long idle
 ---------------------------------
 Started with both outputs at VSS, the amplifier does not resolve, because the latch inputs stay on
 and balance the PMOS pull-up near 0.2 V where the loop gain is below one. Started at VDD it takes
-250 to 380 ps. The mid-rail keeper that would fix both is not built yet, and the idle rows are open.
+200 to 540 ps (sense-idle bench, 10 samples, schematic). The outputs also rest above mid-rail in the
+macro (1.05 to 1.10 V at tt and 1.43 to 1.75 V at ff at the rising SAE), because the header leaks
+into them between reads.
+
+One keeper was tried and withdrawn: a diode-connected PMOS and NMOS of 1 to 4 um length, passed to
+both outputs by NMOS devices on SAEB. It settles at 0.6 to 0.9 V, but at ss its bias current is 9 to
+54 nA, since the two thresholds nearly add up to the 1.62 V supply, and from a rail it had not
+restored the outputs 200 ns later. A keeper that works at ss needs a bias of its own. The idle rows
+are open and listed.
 
 Periphery edges
 ---------------
@@ -73,4 +102,6 @@ widened, giving 152 ps clock to Q and 90 ps wordline edges at tt.
 Simulation cost
 ---------------
 The draft macro took 33 minutes of CPU time for the 480 ns pattern with a largest step of 20 ps.
-A largest step of 100 ps cut a 42 ns slice from 3.5 to 2.5 s per nanosecond, so the bench uses it.
+A largest step of 100 ps cut a 42 ns slice from 3.5 to 2.5 s per nanosecond, and the KLU solver
+halved the CPU time again against ngspice's default sparse solver (trim-sweep run at tt: 203 s to
+100 s). At sf the default solver took 860 s for the same run. The bench uses both.

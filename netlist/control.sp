@@ -1,7 +1,7 @@
 .subckt control CLK CE WER TAP TAP7 WLR PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS
 
 * clock edge pulse
-* five slow inverters give a set pulse of about 150 ps at tt, wide enough for the latch at fs
+* five slow inverters give a set pulse of about 380 ps at tt and 450 ps at fs, wide enough for the latch
 XK1N K1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1P K1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,7 +76,8 @@ XA3P SAE SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.
 XA4N SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA4P SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output latch pulse about 250 ps after SAE, once the amplifiers have resolved, ended by the access it ends
+* output latch pulse about 275 ps after SAE at tt, ended by the access it ends
+* the outputs are then past the latch's threshold but short of 80 percent of vdd (by 0.3 ns at ss)
 XQ1N Q1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQ1P Q1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQ2N Q2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -67,7 +67,7 @@ Cwire_est_rbl RBL VSS 5f
 Cwire_est_ldl LDL VSS 4f
 
 * detector
-* skewed high (wide pmos, long nmos) so DET rises after a drop of RBL of about 0.5 V
+* skewed high (wide pmos, long nmos), so DET rises when RBL has fallen to about 0.97 V at tt
 XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -7,7 +7,8 @@ XWN WRENB WREN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XWP WRENB WREN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pull-down stacks
-* w=3 pulls about 50 fF through the write pass device to 0.1 V within 0.4 ns at fs
+* w=3 pulls the bitline and data line below 10 percent of vdd in 296 ps at fs through the 1 um pass;
+* the sizing step's least-area pair (0.84 um pass, 2 um stack) takes 372 ps
 XN1 DL WREN N1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 N1 DB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN3 DLB WREN N3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

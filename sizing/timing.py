@@ -81,6 +81,35 @@ def count_instances(text, subckt):
 
 # netlist variants
 
+def replica_open(text=None):
+    """replica_column renamed replica_column_open, with the gate of every precharge tied to its own supply.
+
+    The replica precharge is gated inside the cell by the delayed replica wordline, so a bench that forces
+    RBL from a source would fight it. This copy is made from the committed netlist at run time, with the
+    precharge off, to read the detector trip and the RBL load."""
+    text = read_cell("replica_column") if text is None else text
+    lines, renamed, tied = [], False, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            if len(fields) < 2 or fields[1] != "replica_column":
+                raise NetlistError(f"not the replica_column subcircuit: {line}")
+            line = " ".join([fields[0], "replica_column_open"] + fields[2:])
+            renamed = True
+        elif fields and fields[0][0] in "Xx" and fields[-1] == "precharge":
+            if len(fields) != 6:
+                raise NetlistError(f"precharge instance without its four ports: {line}")
+            fields[3] = fields[4]
+            line = " ".join(fields)
+            tied += 1
+        lines.append(line)
+    if not renamed:
+        raise NetlistError("no .subckt replica_column line")
+    if not tied:
+        raise NetlistError("replica_column has no precharge instance")
+    return "\n".join(lines) + "\n"
+
+
 def stage_with_stacks(count):
     """delay_stage with a given number of parallel cell stacks, named delay_stage_s<count>."""
     text = read_cell("delay_stage")
@@ -116,8 +145,8 @@ def chain_with_stacks(count):
 def replica_statics(corner):
     """Detector trip level (V) and the read current of one replica cell (A)."""
     vdd = kit.CORNERS[corner]["vdd"]
-    body = [cells("replica_cell", "precharge", "replica_column"),
-            "Xtrip 0 VDD dtrip VDD 0 replica_column", "Vtrip xtrip.rbl 0 0",
+    body = [cells("replica_cell", "precharge"), replica_open(),
+            "Xtrip 0 trwl dtrip VDD 0 replica_column_open", "Vtrip xtrip.rbl 0 0",
             "Xone rone VDD VDD 0 replica_cell", f"Vone rone 0 {vdd:g}"]
     control = ["op", "let current = -i(Vone)", 'echo "replica_current = $&current"',
                f"dc Vtrip 0 {vdd:g} 0.002", f"meas dc trip when v(dtrip)={vdd / 2:.4g} cross=1",
@@ -133,23 +162,24 @@ def timing_bench(corner, trip):
     swing = vdd - trip
     step = f"pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {trip:.4g})"
     body = [cells("replica_cell", "precharge", "replica_column", "delay_stage", "delay_chain", "control",
-                  "col_mux", "sense_amp", "sense_row")]
+                  "wl_driver", "col_mux", "sense_amp", "sense_row"), replica_open()]
 
     # replica bitline load and one replica cell, forced from VDD to the trip level
-    body += ["Xload 0 VDD dload VDD 0 replica_column", f"Vload xload.rbl 0 {step}",
+    body += ["Xload 0 lrwl dload VDD 0 replica_column_open", f"Vload xload.rbl 0 {step}",
              "Xcell rcell 0 VDD 0 replica_cell", f"Vcell rcell 0 {step}"]
 
-    # detector to SAE through the tap mux and the SAE driver, code 0
-    body += source("rwl", "rwl", edge(vdd, 0.6e-9, True)) + source("rpre", "rpre", edge(vdd, 0.3e-9, True))
+    # access latch to SAE through the replica, the tap mux at code 0 and the SAE driver, wired as in the macro
     body += source("clk", "clk", edge(vdd, 0.4e-9, True))
-    body += ["Xrun rwl rpre det VDD 0 replica_column", "Xchain det 0 0 0 tap tap7 VDD 0 delay_chain",
-             "Xctl clk VDD 0 tap tap7 0 preb wlen wren sae saeb qlat VDD 0 control"]
+    body += ["Xctl clk VDD 0 tap tap7 wlr preb wlen wren sae saeb qlat act VDD 0 control",
+             f".ic v(act)=0 v(xctl.actb)={vdd:g}",
+             "Xwlr VDD VDD wlen wlr VDD 0 wl_driver", "Cwire_est_wlr wlr 0 100f",
+             "Xrun act rwl det VDD 0 replica_column", "Xchain det 0 0 0 tap tap7 VDD 0 delay_chain"]
     body += sense_load("a", "sae", "saeb", "preb", vdd, vdd)
 
     # QLAT after SAE and the amplifier decision, SAE from a tap edge at 1.5 ns
     body += source("qtap", "qtap", edge(vdd, 1.5e-9, True)) + source("qclk", "qclk", edge(vdd, 0.4e-9, True))
-    body += ["Xq qclk VDD 0 qtap 0 0 qpreb qwlen qwren qsae qsaeb qqlat VDD 0 control",
-             f".ic v(xq.act)=0 v(xq.actb)={vdd:g}"]
+    body += ["Xq qclk VDD 0 qtap 0 0 qpreb qwlen qwren qsae qsaeb qqlat qact VDD 0 control",
+             f".ic v(qact)=0 v(xq.actb)={vdd:g}"]
     body += sense_load("b", "qsae", "qsaeb", "qpreb", vdd, vdd - SENSE_INPUT)
     if (NETLIST / "out_latch.sp").exists():
         body.append(read_cell("out_latch"))
@@ -170,7 +200,7 @@ def timing_bench(corner, trip):
                 "meas tran decided find decide at=3.9n",
                 f"meas tran setlow when v(xq.sb)={half:.4g} fall=1",
                 f"meas tran sethigh when v(xq.sb)={half:.4g} rise=1 td=0.4n",
-                "meas tran actset find v(xq.act) at=1.2n"]
+                "meas tran actset find v(qact) at=1.2n"]
     names = (["qload", "qcell", "ttrip", "twl", "before", "tsae", "qsaeup", "qlatup", "resolved", "decided", "setlow",
               "sethigh", "actset"])
     control += [f'echo "{name} = $&{name}"' for name in names]
@@ -244,12 +274,13 @@ def stack_sweep(corner="tt"):
 
 def wlen_margin(corner):
     """WLEN rise after the last predecoder line settles, from one clock edge that changes A[5:2]."""
-    missing = [name for name in ("dff", "row_predecoder", "wl_driver") if not (NETLIST / f"{name}.sp").exists()]
+    missing = [name for name in ("dff", "row_predecoder", "wl_driver", "replica_column")
+               if not (NETLIST / f"{name}.sp").exists()]
     if missing:
         return None, "netlist/" + ", ".join(f"{name}.sp" for name in missing) + " missing"
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    body = [cells("dff", "row_predecoder", "wl_driver", "control")]
+    body = [cells("dff", "row_predecoder", "wl_driver", "control", "replica_cell", "precharge", "replica_column")]
     body += source("clk", "clk", [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (1.45e-9, vdd), (1.55e-9, 0),
                                   (2.45e-9, 0), (2.55e-9, vdd)])
     body += source("addr", "addr", edge(vdd, 1.6e-9, True))
@@ -260,10 +291,13 @@ def wlen_margin(corner):
     for row in range(16):
         body.append(f"Xw{row} p0_{row % 4} p1_{row // 4} wlen wl{row} VDD 0 wl_driver")
         body.append(f"Cwire_est_wl{row} wl{row} 0 10f")
-    body.append("Xrwl VDD VDD wlen rwl VDD 0 wl_driver")
+    body += ["Xwlr VDD VDD wlen wlr VDD 0 wl_driver", "Cwire_est_wlr wlr 0 100f"]
     body += source("tap", "tap", [(0, 0), (1.55e-9, 0), (1.65e-9, vdd), (2.05e-9, vdd), (2.15e-9, 0)])
-    body += ["Xctl clk VDD 0 tap 0 rwl preb wlen wren sae saeb qlat VDD 0 control",
-             f".ic v(xctl.act)=0 v(xctl.actb)={vdd:g}"]
+    body += ["Xctl clk VDD 0 tap 0 wlr preb wlen wren sae saeb qlat act VDD 0 control",
+             f".ic v(act)=0 v(xctl.actb)={vdd:g}"]
+
+    # the replica wordline driver loads ACT, as in the macro
+    body.append("Xrep act rwl det VDD 0 replica_column")
     control = ["tran 2p 4.5n"]
     for group in (0, 1):
         for k in (0, 3):
@@ -335,8 +369,8 @@ def main():
 
     falling = [corner for corner in corners if results[corner]["sae_edge"] == "falls"]
     if falling:
-        print(f"SAE is high before the trip and falls at it at {', '.join(falling)}: DET follows RBL through two "
-              "inverters, so the chain and SAE see a falling edge")
+        print(f"SAE is high before the trip and falls at it at {', '.join(falling)}: DET should rise as RBL falls, "
+              "so an edge through the tap mux or the SAE gate is inverted")
         print()
 
     print("split budget (mV)")
@@ -363,7 +397,8 @@ def main():
             rows.append(("replica cells", math.ceil(wanted), replicas,
                          f"{REPLICA_TARGET * 1e3:g} mV at the detector trip at tt"))
     if not stacks_now:
-        print("delay_stage has no cell stack, so the stack count is not swept")
+        print("stack sweep skipped: delay_stage is an inverter pair with no cell stack, so there is no stack "
+              "count to size")
         print("stage delay for a 25 mV step: " + ", ".join(
             f"{corner} {STEP_TARGET / results[corner]['slew'] * 1e12:.0f} ps" for corner in corners))
         print()

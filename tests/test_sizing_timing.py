@@ -132,3 +132,41 @@ def test_count_instances():
     assert timing.count_instances(text, "replica_cell") == 2
     with pytest.raises(precharge.NetlistError):
         timing.count_instances("X1 replica_cell\n", "replica_cell")
+
+
+# replica copy with its precharge off
+
+REPLICA = (".subckt replica_column START RWL DET VDD VSS\n"
+           "X1 RBL RWL VDD VSS replica_cell\n"
+           "XPRE RBL RBLB RWLD VDD precharge\n"
+           "Cwire_est_rbl RBL VSS 5f\n"
+           ".ends\n")
+
+
+def test_replica_open_ties_the_precharge_gate():
+    text = timing.replica_open(REPLICA)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt replica_column_open START RWL DET VDD VSS"
+    assert "XPRE RBL RBLB VDD VDD precharge" in lines
+    assert "RWLD" not in text
+    assert "X1 RBL RWL VDD VSS replica_cell" in lines
+    assert timing.count_instances(text, "replica_cell") == 1
+
+
+def test_replica_open_of_the_committed_netlist():
+    text = timing.replica_open()
+    assert text.startswith(".subckt replica_column_open START RWL DET VDD VSS")
+    gates = [line.split()[3] for line in text.splitlines() if line.split() and line.split()[-1] == "precharge"]
+    assert gates == ["VDD"]
+
+
+@pytest.mark.parametrize("garbled", [
+    REPLICA.replace("XPRE RBL RBLB RWLD VDD precharge\n", ""),
+    REPLICA.replace("XPRE RBL RBLB RWLD VDD precharge", "XPRE RBL RWLD VDD precharge"),
+    REPLICA.replace(".subckt replica_column ", ".subckt replica_row "),
+    REPLICA.replace(".subckt replica_column START RWL DET VDD VSS\n", ""),
+    "",
+])
+def test_replica_open_garbled_raises(garbled):
+    with pytest.raises(precharge.NetlistError):
+        timing.replica_open(garbled)
