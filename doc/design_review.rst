@@ -25,7 +25,8 @@ change that answers it, and the test or run that covers it. A pending key (no co
        access and pull-up channels, about 0.25 mV/ps at tt), each tap stage discharges through two
        replica cell stacks, and the replica bitline carries a dummy copy of the read load.
        Targets: split at code 0 of 30 to 70 mV, step of 20 to 35 mV.
-     - ``make trim-sweep`` (split for each code), the split row of the macro bench.
+     - ``make trim-sweep`` and the ``trim`` bench (split for each code), and the split row of the
+       macro bench, which still misses at ss and sf.
    * - R2
      - serious
      - The kit's sf section makes the NMOS fast and the PMOS slow, and fs the reverse. A corner set
@@ -73,7 +74,9 @@ change that answers it, and the test or run that covers it. A pending key (no co
        measured from VDD/2 is wrong and depends on the idle time.
      - A clocked header on the latch PMOS pair, off while SAE is low. The first delay term starts
        from the measured rest level.
-     - The first-delay-term test at tt and ff after 4 ns and 320 ns resets.
+     - The first-delay-term test at tt and ff after 4 ns and 320 ns resets (two ff cases are listed
+       misses, ``t1_ff_half_tail``), and the macro bench's output levels at each rising SAE, which show
+       the outputs resting above mid-rail (``mid_rail_keeper``).
    * - R8
      - serious
      - About 2,400 kit MOSFETs with their internal nodes make a 480 ns run of the whole macro cost
@@ -104,4 +107,4 @@ change that answers it, and the test or run that covers it. A pending key (no co
        own mismatch can decide.
      - The amplifier is benched with both outputs started at VDD and at VSS, at every corner, and
        held to the offset and delay limits.
-     - The sense-idle bench and its rows.
+     - The sense-idle bench and its four rows at every corner, which still miss (``mid_rail_keeper``).

@@ -5,8 +5,9 @@ scratchpad of an accelerator tile. Every block is transistor-level SPICE on nfet
 a 16 x 16 array of 6T cells, precharge, a 4:1 column mux, write drivers, registers, decoders and
 wordline drivers, and a self-timed read path. A replica bitline detects when a real bitline has moved,
 and one of eight taps of a delay chain, chosen by a static 3-bit trim code, raises the sense enable.
-The sense amplifiers are charge-holding double-tail latches whose outputs rest near mid-rail between
-reads, held there by a CMOS transmission gate with a wide NMOS half.
+The sense amplifiers are charge-holding double-tail latches whose outputs share their charge through a
+CMOS transmission gate with a wide NMOS half between reads, so that they rest near mid-rail. In this
+cut they rest above it (1.05 to 1.10 V at tt), because the latch header leaks into them.
 
 This first cut works at the five locked corners in ngspice. The sense-row layout, the real-number
 model, the trim search, its flow and the production procedure are not built yet, and every row that is
@@ -76,16 +77,22 @@ from `signoff sim signoff/gulch_ram.toml offset --corner C --samples 30` and
 which is not drawn yet, so here they are schematic figures. The split at code 0 is the smallest and
 largest over the four bits of every read.
 
-The trim sweep (`make trim-sweep CORNER=tt`, schematic) gives the smallest split of the four bits at
-sense enable for each code:
+The trim sweep gives the smallest split of the four bits at sense enable for each code (schematic).
+The tt row is from `make trim-sweep CORNER=tt`, and the other rows are from the `trim` bench of the
+CI run recorded below, which gave the same tt row.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Split at tt (mV) | 134 | 190 | 250 | 302 | 306 | 357 | 413 | 468 |
+| Split at ss (mV) | 159 | 239 | 308 | 363 | 376 | 463 | 525 | 594 |
+| Split at ff (mV) | 112 | 158 | 201 | 252 | 241 | 284 | 331 | 388 |
+| Split at sf (mV) | 237 | 318 | 411 | 505 | 495 | 563 | 698 | 808 |
+| Split at fs (mV) | 76 | 105 | 138 | 172 | 175 | 206 | 238 | 275 |
 
 Only code 0 lies inside the 60 to 150 mV window at tt, so the macro bench applies code 0 at every
-corner until the trim search exists. The steps (4 to 60 mV) are uneven and larger than the 20 to 35 mV
-of the split budget.
+corner until the trim search exists. The steps (about 0 to 130 mV) are uneven and larger than the
+20 to 35 mV of the split budget, and code 4 can give less than code 3. A likely cause, not yet checked, is
+that the taps reach the tap mux output through different depths of its nand4 stacks.
 
 ## Use
 
@@ -112,7 +119,7 @@ The draft macro (about 2,600 transistors, 485 ns of pattern) was timed first, on
 1,979 s of CPU time, 26,063 time points and 87,575 Newton iterations, with a largest step of 20 ps
 and ngspice's default trapezoidal method and tolerances. A largest step of 100 ps and the KLU solver
 (`.option klu`) bring the current macro to the CPU times below, so the macro bench's time-out is
-set to 60 minutes.
+set to 100 minutes, room for the slowest corner.
 
 | Run | CPU time (s) |
 |---|---|
@@ -121,10 +128,10 @@ set to 60 minutes.
 | Trim sweep at tt (11 cycles of the whole macro) | 175 |
 | Offset, sense-idle and noise-margin decks | a few seconds a sample |
 | Unit tests | 80 |
-| Whole CI run (`.ci/run`, 8 cores) | CI_TIME |
+| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | 1,419 s of wall time, ending in SIGNOFF OPEN |
 
-These are ngspice's own CPU times from the runs in the results table, on one thread each. The slow
-NMOS-fast, PMOS-slow corner (sf) costs most.
+These are ngspice's own CPU times from the runs in the results table, on one thread each. The sf
+corner (fast NMOS, slow PMOS, -40 C) costs most.
 
 ## Verification
 
