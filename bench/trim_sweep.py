@@ -35,13 +35,7 @@ def splits(path, cycles, codes, period_ns, vdd):
         sense = waves.crossing(time, data["v(xdut.sae)"], half, edge, edge + period_ns * 1e-9, True)
         if sense is None:
             raise waves.WaveError(f"no sense enable in the read at code {code}")
-        bits = []
-        for bit in range(4):
-            column = waves.column(word, bit)
-            difference = (waves.sample(time, data[f"v(xdut.bl{column})"], sense)
-                          - waves.sample(time, data[f"v(xdut.blb{column})"], sense))
-            bits.append(difference * (1 if (value >> bit) & 1 else -1) * 1e3)
-        found[code] = min(bits)
+        found[code] = min(waves.split(data, sense, word, value, bit) for bit in range(4))
     return found
 
 

@@ -63,6 +63,13 @@ def column(word, bit):
     return 4 * bit + (word & 3)
 
 
+def split(waves, moment, word, data, bit):
+    """Bitline split of one bit of a read at a moment, in mV, positive when it points to the stored value."""
+    time, c = waves["time"], column(word, bit)
+    difference = sample(time, waves[f"v(xdut.bl{c})"], moment) - sample(time, waves[f"v(xdut.blb{c})"], moment)
+    return (difference if (data >> bit) & 1 else -difference) * 1e3
+
+
 def judge(path, accesses, period_ns, start_ns, vdd):
     """Figures of the whole-macro run. accesses are (write, word, data) from cycle 1 on; cycle 0 is the dummy."""
     waves = read(path)
@@ -130,10 +137,7 @@ def judge(path, accesses, period_ns, start_ns, vdd):
             outn = sample(time, waves[f"v(xdut.outn{bit})"], sense)
             figures.append(("rest_v", (outp + outn) / 2))
             figures.append(("rest_difference_mv", abs(outp - outn) * 1e3))
-            c = column(word, bit)
-            split = sample(time, waves[f"v(xdut.bl{c})"], sense) - sample(time, waves[f"v(xdut.blb{c})"], sense)
-            sign = 1 if (data >> bit) & 1 else -1
-            figures.append(("split_mv", sign * split * 1e3))
+            figures.append(("split_mv", split(waves, sense, word, data, bit)))
 
     figures.insert(0, ("bit_errors", errors))
     figures.append(("energy_pj", float(np.mean(read_energy)) * 1e12))

@@ -85,3 +85,12 @@ def test_table_missing_figure_fails():
     with pytest.raises(ValueError):
         table.rows({"bit_errors": [0]})
     assert table.figures("access_ns = 1.5\nnoise\nsplit_mv = 7e1\n") == {"access_ns": [1.5], "split_mv": [70.0]}
+
+
+def test_split_sign_follows_the_stored_bit():
+    time = np.array([0.0, 1e-9])
+    data = {"time": time, "v(xdut.bl4)": np.array([1.8, 1.7]), "v(xdut.blb4)": np.array([1.8, 1.8])}
+    # word 0, bit 1 sits in column 4; a stored 0 pulls BL down
+    assert waves.split(data, 1e-9, 0, 0b0000, 1) == pytest.approx(100.0)
+    assert waves.split(data, 1e-9, 0, 0b0010, 1) == pytest.approx(-100.0)
+    assert waves.split(data, 0.5e-9, 0, 0b0000, 1) == pytest.approx(50.0)
