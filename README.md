@@ -144,8 +144,9 @@ corner (fast NMOS, slow PMOS, -40 C) costs most.
 | `snm` | deck, bitcell | rsnm_mv, the smaller butterfly lobe |
 
 The macro bench drives every input through a two-inverter buffer from a source with 100 ps edges,
-loads each Q with 20 fF and a minimum inverter, and starts the access latch in a state drawn from the
-seed. It writes a physical checkerboard to all 64 words, reads 16 words that cover every row and
+loads each Q with 20 fF and a minimum inverter, and starts the access latch and every cell in a state
+drawn from the seed. The default seed starts the latch active, so the first access must end on its own
+without a reset, and that first cycle is a dummy read. It writes a physical checkerboard to all 64 words, reads 16 words that cover every row and
 column group with the expected word alternating, writes the inverse to 8 of them and reads those
 back. A bit error is a Q that differs from the expected value at the next rising edge, and a read
 without a QLAT pulse counts four.
