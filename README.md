@@ -128,7 +128,7 @@ set to 100 minutes, room for the slowest corner.
 | Trim sweep at tt (11 cycles of the whole macro) | 175 |
 | Offset, sense-idle and noise-margin decks | a few seconds a sample |
 | Unit tests | 80 |
-| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | 1,419 s of wall time, ending in SIGNOFF OPEN |
+| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | 1,281 s of wall time, ending in SIGNOFF OPEN (an earlier run of the same benches took 1,419 s) |
 
 These are ngspice's own CPU times from the runs in the results table, on one thread each. The sf
 corner (fast NMOS, slow PMOS, -40 C) costs most.
