@@ -103,7 +103,8 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
 
     chance = random.Random(seed)
     active = chance.random() < 0.5
-    states = [f"v(xdut.xctl.act)={vdd if active else 0}", f"v(xdut.xctl.actb)={0 if active else vdd}"]
+    # ACT is a port of control, so its node is named at the top level
+    states = [f"v(xdut.act)={vdd if active else 0}", f"v(xdut.xctl.actb)={0 if active else vdd}"]
     for row in range(16):
         for column in range(16):
             bit = chance.random() < 0.5
@@ -178,9 +179,14 @@ def simulate(folder, text, wave_path):
     before = os.times()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     after = os.times()
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
     if result.returncode != 0 or not wave_path.exists():
         sys.exit(f"ngspice failed with code {result.returncode}; see {folder / 'run.log'}")
+    # ngspice only warns when an .ic names no node, and the start state is then silently half set
+    dropped = [line.strip() for line in log.splitlines() if "non-existent node" in line]
+    if dropped:
+        sys.exit(f"initial condition on a missing node ({dropped[0]}); see {folder / 'run.log'}")
     return (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 
