@@ -116,6 +116,7 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
     probes = ["v(clk)", "v(xdut.qlat)", "v(xdut.preb)", "v(xdut.sae)"]
     probes += [f"v(q{bit})" for bit in range(4)]
     probes += [f"v(xdut.bl{column})" for column in range(16)] + [f"v(xdut.blb{column})" for column in range(16)]
+    probes += [f"v(xdut.dl{bit})" for bit in range(4)] + [f"v(xdut.dlb{bit})" for bit in range(4)]
     probes += [f"v(xdut.outp{bit})" for bit in range(4)] + [f"v(xdut.outn{bit})" for bit in range(4)]
     probes += ["i(vdut)"]
     lines += [
@@ -173,11 +174,13 @@ def setting(options, name):
 
 
 def simulate(folder, text, wave_path):
-    """Runs the deck on one thread and returns ngspice's CPU time in seconds."""
+    """Runs the deck on one thread and returns ngspice's CPU time in seconds and its peak memory in MB."""
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    # ngspice runs under GNU time, so its own peak resident memory is read, not the largest child's so far
+    result = subprocess.run(["/usr/bin/time", "-f", "peak_kb %M", "-o", "memory.txt", "ngspice", "-b", "run.sp"],
+                            cwd=folder, capture_output=True, text=True)
     after = os.times()
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -187,7 +190,11 @@ def simulate(folder, text, wave_path):
     dropped = [line.strip() for line in log.splitlines() if "non-existent node" in line]
     if dropped:
         sys.exit(f"initial condition on a missing node ({dropped[0]}); see {folder / 'run.log'}")
-    return (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    memory = (folder / "memory.txt").read_text().split()
+    if len(memory) < 2 or memory[-2] != "peak_kb":
+        sys.exit(f"no peak memory in {folder / 'memory.txt'}")
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    return cpu, int(memory[-1]) / 1024
 
 
 def main():
@@ -204,9 +211,9 @@ def main():
     wave_path = folder / "macro.data"
     text, start = deck(header, netlist, accesses, options.tclk, vdd, [code] * len(accesses), seed, wave_path,
                        options.step)
-    cpu = simulate(folder, text, wave_path)
-    print(f"# control started {start}; trim code {code}, fixed, since the trim search is not built yet")
-    print(f"# ngspice cpu {cpu:.1f} s at {options.tclk} ns, largest step {options.step} ps")
+    cpu, memory = simulate(folder, text, wave_path)
+    print(f"# control started {start}; trim code {code}, fixed at every corner, since the trim search is not built yet")
+    print(f"# ngspice cpu {cpu:.1f} s and peak memory {memory:.0f} MB at {options.tclk} ns, largest step {options.step} ps")
     for name, value in waves.judge(wave_path, accesses, options.tclk, START_NS, vdd):
         print(f"{name} = {value:.6g}")
     print(f"code = {code}")

@@ -1,4 +1,4 @@
 """The trim code that the macro bench applies until the trim search picks one at each corner."""
 
-# the only code inside the 60 to 150 mV window in the trim sweep at tt (134 mV, schematic)
-FIXED_CODE = 0
+# the search keeps its first passing code plus one, so code 1 is the least it can pick
+FIXED_CODE = 1

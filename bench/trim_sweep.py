@@ -23,8 +23,8 @@ def accesses():
     return cycles, codes
 
 
-def splits(path, cycles, codes, period_ns, vdd):
-    """Smallest split over the four bits at the rising SAE of each read, by code."""
+def splits(path, cycles, codes, period_ns, vdd, lines="bitline"):
+    """Smallest split over the four bits at the rising SAE of each read, by code, on the bitlines or data lines."""
     data = waves.read(path)
     time, half = data["time"], vdd / 2
     found = {}
@@ -35,7 +35,7 @@ def splits(path, cycles, codes, period_ns, vdd):
         sense = waves.crossing(time, data["v(xdut.sae)"], half, edge, edge + period_ns * 1e-9, True)
         if sense is None:
             raise waves.WaveError(f"no sense enable in the read at code {code}")
-        found[code] = min(waves.split(data, sense, word, value, bit) for bit in range(4))
+        found[code] = min(waves.split(data, sense, word, value, bit, lines) for bit in range(4))
     return found
 
 
@@ -45,11 +45,15 @@ def main():
     cycles, codes = accesses()
     wave_path = folder / "macro.data"
     text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step)
-    cpu = macro.simulate(folder, text, wave_path)
+    cpu, memory = macro.simulate(folder, text, wave_path)
     found = splits(wave_path, cycles, codes, options.tclk, vdd)
-    print(f"# corner {options.corner}, ngspice cpu {cpu:.1f} s")
+    settled = splits(wave_path, cycles, codes, options.tclk, vdd, "data")
+    print(f"# corner {options.corner}, ngspice cpu {cpu:.1f} s, peak memory {memory:.0f} MB")
     for code in range(8):
         print(f"split{code}_mv = {found[code]:.4g}")
+        print(f"dl_split{code}_mv = {settled[code]:.4g}")
+    ratios = [settled[code] / found[code] if found[code] > 0 else 0.0 for code in range(8)]
+    print(f"dl_ratio_min = {min(ratios):.4g}")
     steps = [found[code + 1] - found[code] for code in range(7)]
     print(f"step_min_mv = {min(steps):.4g}")
     print(f"step_max_mv = {max(steps):.4g}")

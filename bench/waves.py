@@ -63,10 +63,23 @@ def column(word, bit):
     return 4 * bit + (word & 3)
 
 
-def split(waves, moment, word, data, bit):
-    """Bitline split of one bit of a read at a moment, in mV, positive when it points to the stored value."""
-    time, c = waves["time"], column(word, bit)
-    difference = sample(time, waves[f"v(xdut.bl{c})"], moment) - sample(time, waves[f"v(xdut.blb{c})"], moment)
+def split(waves, moment, word, data, bit, lines="bitline"):
+    """Split of one bit of a read at a moment, in mV, positive when it points to the stored value.
+
+    lines is "bitline" for the selected column's pair or "data" for the bit's data lines.
+    """
+    time = waves["time"]
+    if lines == "bitline":
+        c = column(word, bit)
+        true, complement = f"v(xdut.bl{c})", f"v(xdut.blb{c})"
+    elif lines == "data":
+        true, complement = f"v(xdut.dl{bit})", f"v(xdut.dlb{bit})"
+    else:
+        raise ValueError(f"unknown lines {lines!r}")
+    for name in (true, complement):
+        if name not in waves:
+            raise WaveError(f"the waveforms lack {name}")
+    difference = sample(time, waves[true], moment) - sample(time, waves[complement], moment)
     return (difference if (data >> bit) & 1 else -difference) * 1e3
 
 
@@ -136,8 +149,13 @@ def judge(path, accesses, period_ns, start_ns, vdd):
             outp = sample(time, waves[f"v(xdut.outp{bit})"], sense)
             outn = sample(time, waves[f"v(xdut.outn{bit})"], sense)
             figures.append(("rest_v", (outp + outn) / 2))
+            figures.append(("rest_error_mv", abs((outp + outn) / 2 - half) * 1e3))
             figures.append(("rest_difference_mv", abs(outp - outn) * 1e3))
-            figures.append(("split_mv", split(waves, sense, word, data, bit)))
+            bitline = split(waves, sense, word, data, bit)
+            dataline = split(waves, sense, word, data, bit, "data")
+            figures.append(("split_mv", bitline))
+            figures.append(("dl_split_mv", dataline))
+            figures.append(("dl_ratio", dataline / bitline if bitline > 0 else 0.0))
 
     figures.insert(0, ("bit_errors", errors))
     figures.append(("energy_pj", float(np.mean(read_energy)) * 1e12))

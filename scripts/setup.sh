@@ -5,6 +5,7 @@ set -euo pipefail
 need=()
 command -v make >/dev/null || need+=(make)
 command -v ngspice >/dev/null || need+=(ngspice)
+[ -x /usr/bin/time ] || need+=(time)
 command -v python3 >/dev/null || need+=(python3 python3-pip)
 if [ ${#need[@]} -gt 0 ]; then
     apt-get update

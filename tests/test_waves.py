@@ -94,3 +94,15 @@ def test_split_sign_follows_the_stored_bit():
     assert waves.split(data, 1e-9, 0, 0b0000, 1) == pytest.approx(100.0)
     assert waves.split(data, 1e-9, 0, 0b0010, 1) == pytest.approx(-100.0)
     assert waves.split(data, 0.5e-9, 0, 0b0000, 1) == pytest.approx(50.0)
+
+
+def test_data_line_split_and_missing_lines():
+    time = np.array([0.0, 1e-9])
+    data = {"time": time, "v(xdut.dl1)": np.array([1.8, 1.8]), "v(xdut.dlb1)": np.array([1.8, 1.6])}
+    # a stored 1 pulls BLB, and so DLB, down
+    assert waves.split(data, 1e-9, 0, 0b0010, 1, "data") == pytest.approx(200.0)
+    assert waves.split(data, 1e-9, 0, 0b0000, 1, "data") == pytest.approx(-200.0)
+    with pytest.raises(waves.WaveError):
+        waves.split(data, 1e-9, 0, 0b0010, 2, "data")
+    with pytest.raises(ValueError):
+        waves.split(data, 1e-9, 0, 0b0010, 1, "word")
