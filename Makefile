@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test unit signoff trim-sweep sizing array clean
+.PHONY: setup main test unit signoff trim-sweep stretch crossings sizing array clean
 
 setup:
 	bash scripts/setup.sh
@@ -25,6 +25,24 @@ signoff:
 
 trim-sweep: setup array
 	$(PYTHON) bench/trim_sweep.py --corner $(CORNER)
+
+# 250 MHz at every corner; CI runs it at tt and fs only
+stretch: setup array
+	mkdir -p build
+	signoff sim signoff/gulch_ram.toml macro --corner tt,ss,ff,sf,fs --at tclk_ns=4.0 -j 3 --out build/stretch \
+		| tee build/stretch.txt
+
+# each block's shortest bench at the crossings of the ranges; a failed bench is recorded and fails the target at the end
+CROSSINGS := ss_hot,sf_hot,ff_low,ss_res_low,ff_res_high
+CROSSING_BENCHES := snm offset sense_idle trim
+crossings: setup array
+	mkdir -p build/crossings
+	rm -f build/crossings/failed.txt
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench \
+			| tee build/crossings/$$bench.txt || echo $$bench >> build/crossings/failed.txt; \
+	done
+	@if [ -s build/crossings/failed.txt ]; then echo "failed: $$(cat build/crossings/failed.txt)"; exit 1; fi
 
 sizing:
 	$(PYTHON) sizing/tables.py
