@@ -59,6 +59,18 @@ def energy(time, current, vdd, start, stop):
     return float(-vdd * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
+def kick(waves, start, stop, vdd):
+    """Highest level of any bitline above the supply within [start, stop], in mV."""
+    time = waves["time"]
+    names = [name for name in waves if name.startswith(("v(xdut.bl", "v(xdut.blb"))]
+    if not names:
+        raise WaveError("the waveforms hold no bitline")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise WaveError(f"no time point in [{start:.3e}, {stop:.3e}]")
+    return (max(float(waves[name][inside].max()) for name in names) - vdd) * 1e3
+
+
 def column(word, bit):
     return 4 * bit + (word & 3)
 
@@ -141,6 +153,7 @@ def judge(path, accesses, period_ns, start_ns, vdd):
         if latest is not None:
             figures.append(("access_ns", (latest - clock) * 1e9))
 
+        figures.append(("kick_mv", kick(waves, edge, following, vdd)))
         sense = crossing(time, waves["v(xdut.sae)"], half, edge, following, True)
         for bit in range(4):
             if sense is None:

@@ -106,3 +106,15 @@ def test_data_line_split_and_missing_lines():
         waves.split(data, 1e-9, 0, 0b0010, 2, "data")
     with pytest.raises(ValueError):
         waves.split(data, 1e-9, 0, 0b0010, 1, "word")
+
+
+def test_kick_is_the_highest_bitline_above_the_supply():
+    time = np.linspace(0, 2e-9, 5)
+    data = {"time": time, "v(xdut.bl0)": np.array([1.8, 1.9, 1.8, 1.8, 1.8]),
+            "v(xdut.blb3)": np.array([1.8, 1.8, 1.8, 2.1, 1.8]), "v(xdut.dl0)": np.full(5, 2.5)}
+    assert waves.kick(data, 0, 2e-9, 1.8) == pytest.approx(300.0)
+    assert waves.kick(data, 0, 0.6e-9, 1.8) == pytest.approx(100.0)
+    with pytest.raises(waves.WaveError):
+        waves.kick({"time": time, "v(xdut.dl0)": np.full(5, 1.8)}, 0, 2e-9, 1.8)
+    with pytest.raises(waves.WaveError):
+        waves.kick(data, 3e-9, 4e-9, 1.8)
