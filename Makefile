@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test unit signoff trim-sweep sizing array clean
+.PHONY: setup main test unit signoff trim-sweep energy sizing array clean
 
 setup:
 	bash scripts/setup.sh
@@ -25,6 +25,10 @@ signoff:
 
 trim-sweep: setup array
 	$(PYTHON) bench/trim_sweep.py --corner $(CORNER)
+
+energy: setup array
+	mkdir -p build
+	$(PYTHON) bench/energy.py --corner $(CORNER) | tee build/energy_$(CORNER).txt
 
 sizing:
 	$(PYTHON) sizing/tables.py
