@@ -19,6 +19,9 @@ Va4 a4_src VSS pwl(0 {0*vdd} 3.45n {0*vdd} 3.55n {1*vdd} 8.45n {1*vdd} 8.55n {0*
 Ra4 a4_src a4 100
 Va5 a5_src VSS pwl(0 {0*vdd} 8.45n {0*vdd} 8.55n {1*vdd} 18.45n {1*vdd} 18.55n {0*vdd} 23.45n {0*vdd} 23.55n {1*vdd} 33.45n {1*vdd} 33.55n {0*vdd})
 Ra5 a5_src a5 100
+* write in the odd cycles
+Vwe we_src VSS pwl(0 0 3.45n 0 3.55n {vdd} 8.45n {vdd} 8.55n 0 13.45n 0 13.55n {vdd} 18.45n {vdd} 18.55n 0 23.45n 0 23.55n {vdd} 28.45n {vdd} 28.55n 0 33.45n 0 33.55n {vdd})
+Rwe we_src we 100
 
 * input registers
 Xreg0 a0 clk qa0 qb0 VDD VSS dff
@@ -27,16 +30,17 @@ Xreg2 a2 clk qa2 qb2 VDD VSS dff
 Xreg3 a3 clk qa3 qb3 VDD VSS dff
 Xreg4 a4 clk qa4 qb4 VDD VSS dff
 Xreg5 a5 clk qa5 qb5 VDD VSS dff
+Xregw we clk qwe qbwe VDD VSS dff
 
 * decoders
 Xpre qa2 qa3 qa4 qa5 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 VDD VSS row_predecoder
-Xsel qa0 qa1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VDD VSS col_select
+Xsel qa0 qa1 qwe sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VDD VSS col_select
 
 * wordline enable, high from 0.6 ns to 2.6 ns after each rising clock edge
 Vwlen wlen_src VSS pulse(0 {vdd} 1.55n 100p 100p 1.9n 5n)
 Rwlen wlen_src wlen 100
 
-* wordline drivers, each loaded by 32 access gates and the estimated wire load
+* wordline drivers, each loaded by the 32 access gates of a row and the estimated wire load
 Xrow0 p0_0 p1_0 wlen wl0 VDD VSS wl_driver
 Xrow1 p0_1 p1_0 wlen wl1 VDD VSS wl_driver
 Xrow2 p0_2 p1_0 wlen wl2 VDD VSS wl_driver
@@ -53,57 +57,75 @@ Xrow12 p0_0 p1_3 wlen wl12 VDD VSS wl_driver
 Xrow13 p0_1 p1_3 wlen wl13 VDD VSS wl_driver
 Xrow14 p0_2 p1_3 wlen wl14 VDD VSS wl_driver
 Xrow15 p0_3 p1_3 wlen wl15 VDD VSS wl_driver
-.subckt row_load WL VSS
-XA0 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA1 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA2 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA3 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA4 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA5 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA6 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA7 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA8 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA9 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA10 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA11 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA12 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA13 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA14 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA15 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA16 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA17 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA18 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA19 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA20 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA21 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA22 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA23 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA24 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA25 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA26 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA27 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA28 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA29 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA30 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA31 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt row_load WL VDD VSS
+* a cell's bitline and one storage node sit at vdd, so half the access gates never invert
+XA0 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA4 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA5 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA6 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA7 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA8 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA9 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA10 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA11 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA12 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA13 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA14 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA15 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA16 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA17 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA18 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA19 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA20 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA21 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA22 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA23 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA24 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA25 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA26 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA27 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA28 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA29 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA30 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA31 VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cwire_est_wl WL VSS 10f
 .ends row_load
-Xload0 wl0 VSS row_load
-Xload1 wl1 VSS row_load
-Xload2 wl2 VSS row_load
-Xload3 wl3 VSS row_load
-Xload4 wl4 VSS row_load
-Xload5 wl5 VSS row_load
-Xload6 wl6 VSS row_load
-Xload7 wl7 VSS row_load
-Xload8 wl8 VSS row_load
-Xload9 wl9 VSS row_load
-Xload10 wl10 VSS row_load
-Xload11 wl11 VSS row_load
-Xload12 wl12 VSS row_load
-Xload13 wl13 VSS row_load
-Xload14 wl14 VSS row_load
-Xload15 wl15 VSS row_load
+Xload0 wl0 VDD VSS row_load
+Xload1 wl1 VDD VSS row_load
+Xload2 wl2 VDD VSS row_load
+Xload3 wl3 VDD VSS row_load
+Xload4 wl4 VDD VSS row_load
+* the measured row carries real cells with their bitlines at vdd
+Xcell0 VDD VDD wl5 VDD VSS bitcell
+Xcell1 VDD VDD wl5 VDD VSS bitcell
+Xcell2 VDD VDD wl5 VDD VSS bitcell
+Xcell3 VDD VDD wl5 VDD VSS bitcell
+Xcell4 VDD VDD wl5 VDD VSS bitcell
+Xcell5 VDD VDD wl5 VDD VSS bitcell
+Xcell6 VDD VDD wl5 VDD VSS bitcell
+Xcell7 VDD VDD wl5 VDD VSS bitcell
+Xcell8 VDD VDD wl5 VDD VSS bitcell
+Xcell9 VDD VDD wl5 VDD VSS bitcell
+Xcell10 VDD VDD wl5 VDD VSS bitcell
+Xcell11 VDD VDD wl5 VDD VSS bitcell
+Xcell12 VDD VDD wl5 VDD VSS bitcell
+Xcell13 VDD VDD wl5 VDD VSS bitcell
+Xcell14 VDD VDD wl5 VDD VSS bitcell
+Xcell15 VDD VDD wl5 VDD VSS bitcell
+Cwire_est_wl5 wl5 VSS 10f
+Xload6 wl6 VDD VSS row_load
+Xload7 wl7 VDD VSS row_load
+Xload8 wl8 VDD VSS row_load
+Xload9 wl9 VDD VSS row_load
+Xload10 wl10 VDD VSS row_load
+Xload11 wl11 VDD VSS row_load
+Xload12 wl12 VDD VSS row_load
+Xload13 wl13 VDD VSS row_load
+Xload14 wl14 VDD VSS row_load
+Xload15 wl15 VDD VSS row_load
 
 * column mux gates, four write nmos and four read pmos per select line
 .subckt mux_load SEL SELB VDD VSS
@@ -179,6 +201,7 @@ let half = top[0] / 2
 compose rows values 0 5 10 15 1 14 8 7
 compose cols values 0 1 2 3 2 1 3 0
 compose bits values 1 0 0 1 1 0 1 0
+compose writes values 0 1 0 1 0 1 0 1
 let errors = 0
 let k = 0
 while k lt 8
@@ -203,9 +226,10 @@ while k lt 8
     let s = v(sel$c)
     let sb = v(selb$c)
     let want = col eq $c
+    let wantw = want * writes[k]
     let on = s[open] gt half
     let onb = sb[open] lt half
-    if on ne want
+    if on ne wantw
       let errors = errors + 1
     end
     if onb ne want

@@ -23,7 +23,7 @@ XDLY DET TRIM0 TRIM1 TRIM2 TAP TAP7 VDD VSS delay_chain
 
 * decoders
 XPRE AR2 AR3 AR4 AR5 P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD VSS row_predecoder
-XCOL AR0 AR1 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS col_select
+XCOL AR0 AR1 WER SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS col_select
 
 * wordline drivers
 XWL0 P0_0 P1_0 WLEN WL0 VDD VSS wl_driver

@@ -107,15 +107,28 @@ def test_netlist_sizes_refuses_garbled():
 
 def test_netlists_match_the_sizing_step():
     root = Path(__file__).resolve().parent.parent / "netlist"
-    picks = {
-        "dff": periphery.dff_lines(periphery.dff_size(3, 2)),
-        "wl_driver": periphery.wl_driver_lines(periphery.wl_size(5.0, 4.5, 3.5)),
-        "row_predecoder": periphery.predecoder_lines(periphery.predecoder_size(2, 6)),
-        "col_select": periphery.col_select_lines(periphery.col_select_size(2, 4)),
-        "out_latch": periphery.out_latch_lines(periphery.out_latch_size(3.0)),
-    }
-    counts = {"dff": 22, "wl_driver": 8, "row_predecoder": 56, "col_select": 36, "out_latch": 18}
-    for cell, lines in picks.items():
+    makers = {"dff": periphery.dff_lines, "wl_driver": periphery.wl_driver_lines,
+              "row_predecoder": periphery.predecoder_lines, "col_select": periphery.col_select_lines,
+              "out_latch": periphery.out_latch_lines, "write_driver": periphery.write_driver_lines}
+    counts = {"dff": 18, "wl_driver": 8, "row_predecoder": 56, "col_select": 52, "out_latch": 18,
+              "write_driver": 11}
+    for cell, make in makers.items():
         drawn = periphery.netlist_sizes((root / f"{cell}.sp").read_text())
-        assert drawn == periphery.netlist_sizes("\n".join(lines)), cell
+        assert drawn == periphery.netlist_sizes("\n".join(make(periphery.PICKS[cell]))), cell
         assert len(drawn) == counts[cell], cell
+
+
+def test_cheapest_takes_least_energy_that_passes_in_both_orders():
+    results = [{"energy": 3.0, "delay": 1.0}, {"energy": 1.0, "delay": 5.0}, {"energy": 2.0, "delay": 2.0}]
+    assert periphery.cheapest([0, 1, 2], results, lambda r: r["delay"] <= 2.0) == 2
+    assert periphery.cheapest([0, 1, 2], results[::-1], lambda r: r["delay"] <= 2.0) == 0
+    with pytest.raises(ValueError):
+        periphery.cheapest([0, 1, 2], results, lambda r: r["delay"] <= 0.5)
+
+
+def test_nand_pmos_widths_per_input():
+    lines = periphery.nand("M1", ["WLEN", "P1", "P0"], "wlb", 0.84, [1.68, 0.42, 0.42])
+    sizes = periphery.netlist_sizes("\n".join(lines))
+    assert sizes["XM1P0"] == (1.68, 0.15) and sizes["XM1P1"] == (0.42, 0.15) and sizes["XM1P2"] == (0.42, 0.15)
+    assert all(sizes[f"XM1N{k}"] == (0.84, 0.15) for k in range(3))
+    assert "XM1N2 M1_s1 P0 VSS VSS" in lines[-1]
