@@ -180,6 +180,8 @@ meas tran q_rise trig v(q) val=$&low rise=1 td=15n targ v(q) val=$&high rise=1 t
 meas tran q_fall trig v(q) val=$&high fall=1 td=5n targ v(q) val=$&low fall=1 td=5n
 let clk_to_q_ps = 1e12 * (c2q_up gt c2q_down ? c2q_up : c2q_down)
 let wl_delay_ps = 1e12 * (wl_on gt wl_off ? wl_on : wl_off)
+let wl_on_ps = 1e12 * wl_on
+let wl_off_ps = 1e12 * wl_off
 let wl_rise_ps = 1e12 * wl_up
 let wl_fall_ps = 1e12 * wl_down
 let sel_delay_ps = 1e12 * (sel_up gt selb_down ? sel_up : selb_down)
@@ -188,6 +190,8 @@ let q_edge_ps = 1e12 * (q_rise gt q_fall ? q_rise : q_fall)
 
 echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "wl_delay_ps = $&wl_delay_ps"
+echo "wl_on_ps = $&wl_on_ps"
+echo "wl_off_ps = $&wl_off_ps"
 echo "wl_rise_ps = $&wl_rise_ps"
 echo "wl_fall_ps = $&wl_fall_ps"
 echo "sel_delay_ps = $&sel_delay_ps"

@@ -36,6 +36,9 @@ WRITE_TIME = 0.4e-9
 WRITE_HOLD_LEVEL = 0.9
 WRITE_PULSE = 2.0e-9
 
+# a row of 16 cells and its wire, measured at tt
+ROW_LOAD = 88e-15
+
 # estimated wire loads
 WIRE_P = 10e-15
 WIRE_SEL = 15e-15
@@ -756,7 +759,8 @@ def size_out_latch():
     for k, size_k in enumerate(sizes):
         r = results["tt"][k]
         print(f"  gate {size_k['gate_n']:g}, hold {size_k['hold_n']:g}, q nmos {size_k['drive_n']:g}: tt qlat to q "
-              f"{r['delay'] * 1e12:.0f} ps, edges {r['edge'] * 1e12:.0f} ps, {r['energy'] * 1e15:.1f} fJ a toggling read")
+              f"{r['delay'] * 1e12:.0f} ps, edges {r['edge'] * 1e12:.0f} ps, "
+              f"{r['energy'] * 1e15:.1f} fJ a toggling read")
     chosen = cheapest(sizes, results["tt"],
                       lambda result: result["delay"] <= LATCH_DELAY and result["edge"] <= LATCH_EDGE)
     size = sizes[chosen]
@@ -843,10 +847,46 @@ def size_write_driver():
     return size
 
 
+# decode against the wordline enable
+
+def decode_margin(corner):
+    """Clock to WLEN against clock to the falling P lines of the previous row, with the control block.
+
+    Two reads, the second moving from row 0 to row 5, so that P0_0 and P1_0 fall while WLEN rises.
+    Returns (clock to WLEN, clock to the later of the two falling lines, highest level of an old row)."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    cells = "".join((ROOT / "netlist" / f"{cell}.sp").read_text()
+                    for cell in ("control", "wl_driver", "dff", "row_predecoder"))
+    body = [cells]
+    body += source("clk", "clk", pulses(vdd, [(1e-9, 2.5e-9), (6e-9, 2.5e-9)]), 50)
+    body += source("a2", "a2", step(vdd, 3.5e-9, True)) + source("a4", "a4", step(vdd, 3.5e-9, True))
+    # TAP stands in for the delay chain and ends each access, so the control's own latch closes
+    body += [f"Vce ce VSS {vdd}", "Vwer wer VSS 0", "Vtap7 tap7 VSS 0",
+             f"Vtap tap VSS pwl(0 0 2.5n 0 2.6n {vdd} 3.2n {vdd} 3.3n 0 7.5n 0 7.6n {vdd} 8.2n {vdd} 8.3n 0)",
+             "XCTL clk ce wer tap tap7 WLR PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control",
+             "XWLR VDD VDD WLEN WLR VDD VSS wl_driver", "Cwire_est_wlr WLR VSS 100f",
+             "XR2 a2 clk q2 q2b VDD VSS dff", "XR3 VSS clk q3 q3b VDD VSS dff", "XR4 a4 clk q4 q4b VDD VSS dff",
+             "XR5 VSS clk q5 q5b VDD VSS dff",
+             "XPRE q2 q3 q4 q5 p00 p01 p02 p03 p10 p11 p12 p13 VDD VSS row_predecoder"]
+    for row in range(16):
+        body += [f"XW{row} p0{row % 4} p1{row // 4} WLEN wl{row} VDD VSS wl_driver",
+                 f"Crow{row} wl{row} VSS {ROW_LOAD * 1e15:g}f"]
+    control = ["tran 2p 10n"]
+    control += measure_delay("wlen", "v(clk)", "v(wlen)", vdd / 2, "rise", "rise", 5.5e-9)
+    control += measure_delay("p0", "v(clk)", "v(p00)", vdd / 2, "rise", "fall", 5.5e-9)
+    control += measure_delay("p1", "v(clk)", "v(p10)", vdd / 2, "rise", "fall", 5.5e-9)
+    control += [f"meas tran old{row} max v(wl{row}) from=6n to=9n" for row in (0, 1, 4)]
+    control += [f'echo "{key} = $&{key}"' for key in ("wlen", "p0", "p1", "old0", "old1", "old4")]
+    figures, _ = kit.run(deck("decode against wlen", corner, body, control))
+    lines = worst([need(figures, "p0"), need(figures, "p1")])
+    old = worst([need(figures, f"old{row}") for row in (0, 1, 4)])
+    return need(figures, "wlen"), lines, old
+
+
 # functional bench
 
-BENCH_FIGURES = ("clk_to_q_ps", "wl_delay_ps", "wl_rise_ps", "wl_fall_ps", "sel_delay_ps", "q_delay_ps",
-                 "q_edge_ps", "errors")
+BENCH_FIGURES = ("clk_to_q_ps", "wl_delay_ps", "wl_on_ps", "wl_off_ps", "wl_rise_ps", "wl_fall_ps", "sel_delay_ps",
+                 "q_delay_ps", "q_edge_ps", "errors")
 
 
 def run_bench(corner):
@@ -867,6 +907,11 @@ def main():
         figures = run_bench(args.corner)
         for name in BENCH_FIGURES:
             print(f"{name} = {need(figures, name):g}")
+        enable, lines, old = decode_margin(args.corner)
+        print(f"clk_to_wlen_ps = {enable * 1e12:g}")
+        print(f"clk_to_p_fall_ps = {lines * 1e12:g}")
+        print(f"decode_margin_ps = {(enable - lines) * 1e12:g}")
+        print(f"old_row_peak_mv = {old * 1e3:g}")
         return
     if args.step:
         STEPS[args.step]()
