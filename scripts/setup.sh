@@ -12,7 +12,7 @@ if [ ${#need[@]} -gt 0 ]; then
     apt-get install -y "${need[@]}"
 fi
 
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
     echo "the sky130A kit is not under PDK_ROOT (${PDK_ROOT:-/opt/pdk})" >&2
