@@ -247,18 +247,17 @@ def build(name="sense_row"):
             continue
         x = res_x1 + 0.08 if k % 2 == 0 else res_x0 - 2.08
         drawing.rect("li", x, segment_y[k] - 0.095, x + 2.0, segment_y[k + 1] + 0.095)
-    # vmid joins segments 7 and 8 on the left, vss ends segment 0 and vdd segment 15, both on the left
+    # segments 0 to 7 run from vss up to vmid, which joins 7 and 8 on the left; 8 to 15 run on to vdd
     middle = DIVIDER_SEGMENTS // 2
     drawing.rect("li", res_x0 - 2.08, segment_y[middle - 1] - 0.095, res_x0 - 0.08, segment_y[middle] + 0.095)
-    divider_pins = {"VSS": segment_y[0], "VMID": (segment_y[middle - 1] + segment_y[middle]) / 2, "VDD": segment_y[DIVIDER_SEGMENTS - 1]}
-    # the other end of segments 7 and 15 rests on the right; segment 15 ends on the left after the join at 14
-    # (0 to 7 run up to vmid, 8 to 15 run up to vdd)
+    divider_pins = {"VSS": segment_y[0], "VMID": (segment_y[middle - 1] + segment_y[middle]) / 2,
+                    "VDD": segment_y[DIVIDER_SEGMENTS - 1]}
 
     # device bands
     slices = [band_rows(bit) for bit in range(4)]
     rows = [Row(kind, 0.0, [slices[bit][band][1:] for bit in range(4)]) for band, (kind, *_) in enumerate(slices[0])]
 
-    # nets joined between bands or brought to an edge get a met3 link and the upper tracks of each channel
+    # nets joined between bands or brought to an edge get a met3 link
     bands_of = {"VMID": set()}
     for band, row in enumerate(rows):
         for x, slot, net, y in row.pins:
@@ -271,15 +270,6 @@ def build(name="sense_row"):
     linked = {net for net, bands in bands_of.items()
               if len(bands) > 1 or net in edge_top or net in edge_bottom or net == "VMID"}
     bands_of["VMID"].add(-1)
-
-    def key(net):
-        """Name of a net shared by the four slices, so that they can use the same track."""
-        if net in globals_:
-            return net
-        if net in edge_top:
-            stem = net.rstrip("0123456789")
-            return stem + str(int(net[len(stem):]) % 4)
-        return net.rstrip("0123456789")
 
     # one x for each link: a landing must not sit beside a pin whose line rises past it, so every pin
     # beside a landing gets a lower track; the x are kept where these orders stay acyclic
@@ -370,8 +360,8 @@ def build(name="sense_row"):
         else:
             raise RuntimeError(f"no room for the link of {net}")
 
-    # track order per band: local nets packed at the bottom, then the linked nets in an order that honours
-    # the landings, then the single-band globals
+    # track order per band: local nets and single-band globals at the bottom, the linked nets above them
+    # in an order that honours the landings
     for band, row in enumerate(rows):
         nets = {}
         for x, slot, net, y in row.pins:
