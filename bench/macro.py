@@ -18,7 +18,7 @@ import kit  # noqa: E402
 import waves  # noqa: E402
 
 # levels above the leaf cells, included by the deck itself
-LEVELS = ["array", "sense_row", "replica_column", "delay_chain", "gulch_ram"]
+LEVELS = ["array", "sense_row", "replica_column", "delay_chain", "read_load", "gulch_ram"]
 LEAVES = ["bitcell", "precharge", "col_mux", "sense_amp", "write_driver", "dff", "row_predecoder",
           "wl_driver", "col_select", "out_latch", "control", "replica_cell", "delay_stage"]
 

@@ -14,12 +14,9 @@ XRD3 D3 CLK DR3 DR3B VDD VSS dff
 XRWE WE CLK WER WERB VDD VSS dff
 
 * control and timing
-XCTL CLK CE WER TAP TAP7 WLR PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
-* a copy of one wordline driver and its load holds precharge off until the real wordlines have fallen
-XWLR VDD VDD WLEN WLR VDD VSS wl_driver
-Cwire_est_wlr WLR VSS 100f
-XREP ACT RWL DET VDD VSS replica_column
-XDLY DET TRIM0 TRIM1 TRIM2 TAP TAP7 VDD VSS delay_chain
+XCTL CLK CE WER DET WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
+XREP WLEN ACT TRIM0 TRIM1 TRIM2 RWL DET VDD VSS replica_column
+XDLY DET WER WENDN VDD VSS delay_chain
 
 * decoders
 XPRE AR2 AR3 AR4 AR5 P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD VSS row_predecoder
@@ -65,6 +62,9 @@ XPC15 BL15 BLB15 PREB VDD precharge
 XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
+
+* data line read load
+XRL DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 WER VDD read_load
 
 * sense row
 XSR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

@@ -1,7 +1,17 @@
-.subckt replica_column START RWL DET VDD VSS
+.subckt replica_column WLEN ACT TRIM0 TRIM1 TRIM2 RWL DET VDD VSS
+
+* replica wordline driver
+* a scaled copy of the wordline driver, a three-high stack and an inverter, a little weaker so RWL rises
+* no earlier than a real wordline
+XWN1 RWLB WLEN WX1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWN2 WX1 VDD WX2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWN3 WX2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWP RWLB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWIN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWIP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cwire_est_rwl RWL VSS 3f
 
 * replica cells
-* twenty cells pull RBL down about twenty times faster than a read bitline falls
 X1 RBL RWL VDD VSS replica_cell
 X2 RBL RWL VDD VSS replica_cell
 X3 RBL RWL VDD VSS replica_cell
@@ -10,64 +20,36 @@ X5 RBL RWL VDD VSS replica_cell
 X6 RBL RWL VDD VSS replica_cell
 X7 RBL RWL VDD VSS replica_cell
 X8 RBL RWL VDD VSS replica_cell
-X9 RBL RWL VDD VSS replica_cell
-X10 RBL RWL VDD VSS replica_cell
-X11 RBL RWL VDD VSS replica_cell
-X12 RBL RWL VDD VSS replica_cell
-X13 RBL RWL VDD VSS replica_cell
-X14 RBL RWL VDD VSS replica_cell
-X15 RBL RWL VDD VSS replica_cell
-X16 RBL RWL VDD VSS replica_cell
-X17 RBL RWL VDD VSS replica_cell
-X18 RBL RWL VDD VSS replica_cell
-X19 RBL RWL VDD VSS replica_cell
-X20 RBL RWL VDD VSS replica_cell
+Cwire_est_rbl RBL VSS 1f
 
-* dummy wordline load, so RWL rises with a real wordline's 32 access gates
-XG1 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG2 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG3 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG4 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG5 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG6 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG7 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG8 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG9 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG10 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG11 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwire_est_rwl RWL VSS 10f
+* trim
+* each code adds the same charge to RBL, so each step is one more packet of replica cell current;
+* bit k grounds the bottom plates of 2^k unit capacitors through an nmos 2^k units wide, and while it is
+* off a pmos ties those plates to RBL, so they neither load RBL nor swing below ground
+XT0_0 RBL XK0 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XG0 XK0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH0 XK0 TRIM0 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1_0 RBL XK1 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XT1_1 RBL XK1 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XG1 XK1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XH1 XK1 TRIM1 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2_0 RBL XK2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XT2_1 RBL XK2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XT2_2 RBL XK2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XT2_3 RBL XK2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+XG2 XK2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH2 XK2 TRIM2 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* replica wordline driver
-* started from the access latch, so the replica leads the real wordlines by about 0.3 ns at tt, which takes back
-* part of the detector, tap mux and SAE driver delay that every code shares
-XWAN RWLB START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWAP RWLB START VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWBN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XWBP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* precharge, the same block as a real column
-* gated by the delayed replica wordline, so it clamps RBL at VDD while RWL couples up through the twenty access gates
-XRDN RWLD1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDP RWLD1 RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XREN RWLD RWLD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XREP RWLD RWLD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPRE RBL RBLB RWLD VDD precharge
-
-* dummy read load: the selected mux path, data line and amplifier input that a real bitline carries
-XLR RBL VSS LRD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLO1 VDD VDD LRD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLO2 VDD VDD LRD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLO3 VDD VDD LRD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLI LRD VSS LDL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLW RBL VSS LDL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLG VSS LDL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire loads of the replica bitline and its dummy data line
-Cwire_est_rbl RBL VSS 5f
-Cwire_est_ldl LDL VSS 4f
+* precharge
+* on while RWL is low, so it clamps RBL through most of the RWL rise and restores it as soon as the wordline
+* ends; DET then floats high until ACT falls, which holds the end of the access
+XPR RBL RWL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detector
-* skewed high (wide pmos, long nmos), so DET rises when RBL has fallen to about 0.97 V at tt
-XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DET is held low while ACT is low and pulled up once RBL has fallen a pmos threshold; with no pull-down to
+* fight in the access it trips at that level, and it stays up until ACT falls
+XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN DET ACTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAN ACTN ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAP ACTN ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
