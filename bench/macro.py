@@ -86,7 +86,7 @@ def buffer(name, source, pin):
     ]
 
 
-def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_path, step_ps):
+def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_path, step_ps, extra=()):
     lines = ["gulch_ram whole macro", f".include {header_path}", f".include {netlist_path}"]
     lines += [f".include {ROOT / 'netlist' / (level + '.sp')}" for level in LEVELS]
     lines += ["Vdut vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
@@ -118,7 +118,7 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
     probes += [f"v(xdut.bl{column})" for column in range(16)] + [f"v(xdut.blb{column})" for column in range(16)]
     probes += [f"v(xdut.dl{bit})" for bit in range(4)] + [f"v(xdut.dlb{bit})" for bit in range(4)]
     probes += [f"v(xdut.outp{bit})" for bit in range(4)] + [f"v(xdut.outn{bit})" for bit in range(4)]
-    probes += ["i(vdut)"]
+    probes += list(extra) + ["i(vdut)"]
     lines += [
         f".tran {step_ps}p {stop:.4f}n 0 {step_ps}p",
         # KLU halves the CPU time of this 13,000-unknown matrix against the default sparse solver

@@ -12,6 +12,13 @@ import waves  # noqa: E402
 # two words of opposite data in different rows and column groups, so Q toggles on every read
 LOW_WORD, HIGH_WORD = 0, 5
 
+# the replica trip, which ends the wordline of a read, and the wordlines of the two rows read
+TRIP = "v(xdut.det)"
+
+
+def wordline(word):
+    return f"v(xdut.wl{word >> 2})"
+
 
 def accesses():
     cycles = [(True, LOW_WORD, 0), (True, HIGH_WORD, 15)]
@@ -39,15 +46,54 @@ def splits(path, cycles, codes, period_ns, vdd, lines="bitline"):
     return found
 
 
+def untracked(split_mv, rise, trip, fall):
+    """Split that the logic from the replica trip to the wordline's fall adds, in mV.
+
+    The slew is the split over the wordline's pulse (rise to fall at half swing), so the share is the split
+    times the fraction of the pulse that follows the trip."""
+    for name, value in (("rise", rise), ("trip", trip), ("fall", fall)):
+        if value is None:
+            raise waves.WaveError(f"no wordline {name}" if name != "trip" else "no replica trip")
+    if not rise < trip < fall:
+        raise waves.WaveError(f"trip at {trip * 1e9:.3f} ns is not inside the wordline pulse "
+                              f"{rise * 1e9:.3f} to {fall * 1e9:.3f} ns")
+    return split_mv * (fall - trip) / (fall - rise)
+
+
+def untracked_shares(path, cycles, codes, period_ns, vdd, found):
+    """Untracked share of each read, by code, from the split already found at that code."""
+    data = waves.read(path)
+    time, half = data["time"], vdd / 2
+    for name in [TRIP] + sorted({wordline(word) for _, word, _ in cycles}):
+        if name not in data:
+            raise waves.WaveError(f"the waveforms lack {name}")
+    shares = {}
+    for index, ((write, word, value), code) in enumerate(zip(cycles, codes), start=1):
+        if write:
+            continue
+        edge = (macro.START_NS + index * period_ns) * 1e-9
+        stop = edge + period_ns * 1e-9
+        line = data[wordline(word)]
+        rise = waves.crossing(time, line, half, edge, stop, True)
+        trip = waves.crossing(time, data[TRIP], half, edge, stop, True)
+        fall = waves.crossing(time, line, half, rise or edge, stop, False)
+        shares[code] = untracked(found[code], rise, trip, fall)
+    return shares
+
+
 def main():
     options = macro.arguments(__doc__).parse_args()
     folder, header, netlist, vdd, seed = macro.setting(options, "trim_sweep")
     cycles, codes = accesses()
     wave_path = folder / "macro.data"
-    text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step)
+    extra = [TRIP] + sorted({wordline(word) for _, word, _ in cycles})
+    text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step, extra)
+    # a waveform file left by an earlier run must not stand in for one that failed
+    wave_path.unlink(missing_ok=True)
     cpu, memory = macro.simulate(folder, text, wave_path)
     found = splits(wave_path, cycles, codes, options.tclk, vdd)
     settled = splits(wave_path, cycles, codes, options.tclk, vdd, "data")
+    shares = untracked_shares(wave_path, cycles, codes, options.tclk, vdd, found)
     print(f"# corner {options.corner}, ngspice cpu {cpu:.1f} s, peak memory {memory:.0f} MB")
     for code in range(8):
         print(f"split{code}_mv = {found[code]:.4g}")
@@ -57,6 +103,8 @@ def main():
     steps = [found[code + 1] - found[code] for code in range(7)]
     print(f"step_min_mv = {min(steps):.4g}")
     print(f"step_max_mv = {max(steps):.4g}")
+    # the share at code 1, the code that the macro bench applies
+    print(f"untracked_mv = {shares[1]:.4g}")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,8 @@
 + SAE PREB DL DLB VDD VSS
 
 * read path
-* w=2 lets the data line lag the bitline by 85 mV at a 100 mV split at sf; the sizing step's 12 um keeps
-* the lag to 13 mV but adds about 20 fF to every bitline, so the split is taken at the bitline and the width kept
+* w=2 lets the data line and its read load settle to 96 percent of the bitline split 250 ps after the wordline
+* falls at sf, inside the wait before SAE
 XR0 BL0 SELB0 RD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1 BL1 SELB1 RD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR2 BL2 SELB2 RD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -13,7 +13,7 @@ XRB1 BLB1 SELB1 RDB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XRB2 BLB2 SELB2 RDB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB3 BLB3 SELB3 RDB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* isolation, off while SAE is high so the amplifier decides on held charge, as wide as the read pass it is in series with
+* isolation, off once SAE rises so the amplifier decides on the settled charge, as wide as the read pass it is in series with
 XI RD SAE DL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIB RDB SAE DLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -20,21 +20,21 @@ MIN_W = 0.42
 MIN_L = 0.15
 
 # targets
-READ_CURRENT_TARGET = 10e-6
 FLIP_LIMIT = 1e-9
-FLIP_TARGET = 0.9e-9
+FLIP_TARGET = 0.8e-9
 RSNM_TARGET = 0.150
-CELL_RATIO_MIN = 2.0
+# the design floor plus about three lobe sigmas of local mismatch at sf
+RSNM_DESIGN = 0.175
 WRITE_RESISTANCE = 2e3
 ROWS = 16
+# wordline charge per cell and kick on a 40 fF bitline that the access length may cost
+WORDLINE_CAP_MAX = 3.2e-15
+KICK_MAX = 0.020
+KICK_LOAD = 40e-15
 
-# bitline load outside the array column, and the wire estimate at a 3.5 um row pitch
-READ_PATH_LOAD = 12.5e-15
-WIRE_PER_UM = 0.18e-15
-ROW_PITCH = 3.5
-
-ACCESS_LENGTHS = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.5, 3.0, 4.0, 5.0)
-UP_LENGTHS = (0.6, 0.75, 0.9, 1.0, 1.2, 1.5, 2.0)
+ACCESS_LENGTHS = (1.0, 1.2, 1.4)
+DOWN_LENGTHS = (1.4, 1.6, 1.8, 2.0, 2.2)
+UP_LENGTHS = (0.4, 0.6, 0.9)
 
 
 class SnmError(ValueError):
@@ -44,11 +44,11 @@ class SnmError(ValueError):
 @dataclass(frozen=True)
 class Sizes:
     access_w: float = MIN_W
-    access_l: float = 2.0
+    access_l: float = 1.2
     down_w: float = MIN_W
-    down_l: float = MIN_L
+    down_l: float = 1.8
     up_w: float = MIN_W
-    up_l: float = 1.0
+    up_l: float = 0.4
 
 
 def subckt(sizes, reasons=None):
@@ -160,6 +160,25 @@ def wordline_cap(corner, cell):
 def bitline_cap(corner, cell):
     """Charge drawn by one unselected cell on its bitline over a 200 mV step below VDD (F)."""
     return _charge(corner, cell, "bl", "bitline load")
+
+
+def kick(corner, cell, load=KICK_LOAD):
+    """Rise of a floating bitline at VDD on the side that stores 0, as the wordline rises (V)."""
+    vdd = _vdd(corner)
+    body = f"""X1 bl blb wl vdd 0 bitcell
+Vdd vdd 0 {vdd}
+Cbl bl 0 {load:g}
+Cblb blb 0 {load:g}
+Vwl wl 0 pwl(0 0 0.1n 0 0.2n {vdd})
+.ic v(x1.q)=0 v(x1.qb)={vdd} v(bl)={vdd} v(blb)={vdd}
+.control
+tran 1p 0.6n uic
+meas tran top max v(bl)
+let rise = top - {vdd}
+echo "kick = $&rise"
+.endc"""
+    figures, _ = kit.run(_deck("wordline kick", corner, cell, body))
+    return figures["kick"]
 
 
 def _wrdata(path):
@@ -302,61 +321,76 @@ echo "saturation = $&current"
 
 
 def search(log=print):
-    base = Sizes()
+    """Access, pull-down and pull-up lengths of the cell, from the write at fs and the read margin at sf.
 
-    # pull-down at minimum size, checked against the cell ratio
-    down_strength = _strength("tt", NFET, base.down_w, base.down_l)
-
-    # access length and pull-up length against read current at tt and flip time at fs
-    log("access l_um  read_tt_uA  best up l_um  flip_fs_ns")
-    table = []
+    The read current flows through the access and pull-down devices in series, while a write sets the access
+    device against the pull-up, so a long pull-down weakens the read without slowing the write much. For each
+    access length the pull-up and pull-down are the pair with the least read current at sf (the fastest cell)
+    whose read margin at sf (the worst corner) and flip time at fs (the hardest write) meet their targets; the
+    access length is then the shortest whose wordline charge and kick stay inside their budget, since a longer
+    one costs wordline energy and kick for little less current."""
+    log("access l_um  down l_um  up l_um  read_sf_uA  rsnm_sf_mV  flip_fs_ns  wl_fF  kick_mV")
+    choices = {}
     for access_l in ACCESS_LENGTHS:
-        trial = replace(base, access_l=access_l)
-        current = read_current("tt", subckt(trial))
-        flips = {}
-        for up_l in UP_LENGTHS:
-            flip = flip_time("fs", subckt(replace(trial, up_l=up_l)))
-            if flip is not None:
-                flips[up_l] = flip
-        best = min(flips, key=flips.get) if flips else None
-        table.append((access_l, current, best, flips.get(best)))
-        shown = f"{best:12g}  {flips[best] * 1e9:10.3f}" if best else f"{'-':>12}  {'no flip':>10}"
-        log(f"{access_l:12g}  {current * 1e6:10.2f}  {shown}")
+        best = None
+        for down_l in DOWN_LENGTHS:
+            for up_l in UP_LENGTHS:
+                sizes = Sizes(access_l=access_l, down_l=down_l, up_l=up_l)
+                cell = subckt(sizes)
+                snm = read_snm("sf", cell)
+                if snm < RSNM_DESIGN:
+                    continue
+                flip = flip_time("fs", cell)
+                if flip is None or flip > FLIP_TARGET:
+                    continue
+                current = read_current("sf", cell)
+                if best is None or current < best[1]:
+                    best = (sizes, current, snm, flip)
+        if best is None:
+            log(f"{access_l:12g}  no pull-down and pull-up meet the read margin and the write")
+            continue
+        sizes, current, snm, flip = best
+        charge = wordline_cap("tt", subckt(sizes))
+        rise = kick("tt", subckt(sizes))
+        choices[access_l] = (sizes, current, snm, flip, charge, rise)
+        log(f"{access_l:12g}  {sizes.down_l:9g}  {sizes.up_l:7g}  {current * 1e6:10.1f}  {snm * 1e3:10.0f}  "
+            f"{flip * 1e9:10.3f}  {charge * 1e15:5.2f}  {rise * 1e3:7.1f}")
 
-    # the flip limit binds first, so take the longest access that still flips inside the target
-    passing = [row for row in table if row[3] is not None and row[3] <= FLIP_TARGET]
-    if not passing:
-        raise RuntimeError("no access length flips within the target at fs")
-    access_l, current, up_l, flip = max(passing, key=lambda row: row[0])
-    if current > 1.5 * READ_CURRENT_TARGET:
-        log(f"note: the read current target of {READ_CURRENT_TARGET * 1e6:g} uA needs a longer access device "
-            f"than the fs write allows, so the cell reads {current * 1e6:.1f} uA at tt")
-    chosen = replace(base, access_l=access_l, up_l=up_l)
+    affordable = {access_l: row for access_l, row in choices.items()
+                  if row[4] <= WORDLINE_CAP_MAX and row[5] <= KICK_MAX}
+    if not affordable:
+        raise RuntimeError("no access length meets the read margin, the write, the wordline charge and the kick")
+    access_l = min(affordable, key=lambda length: affordable[length][1])
+    chosen, current, snm, flip, charge, rise = affordable[access_l]
+    down_strength = _strength("tt", NFET, chosen.down_w, chosen.down_l)
     access_strength = _strength("tt", NFET, chosen.access_w, chosen.access_l)
     ratio = down_strength / access_strength
-    if ratio < CELL_RATIO_MIN:
-        raise RuntimeError(f"cell ratio {ratio:.2f} below {CELL_RATIO_MIN}")
-    slowest_up = max(UP_LENGTHS)
+    if ratio < 1.0:
+        log(f"note: the pull-down's saturation current is {ratio:.2f} times the access device's; the read margin "
+            "holds because the access device is long, which the margin search checks")
+    log(f"note: the read margin target is {RSNM_DESIGN * 1e3:g} mV, the {RSNM_TARGET * 1e3:g} mV design floor plus "
+        "room for local mismatch (30 fixed-seed samples of the snm bench at sf spread each lobe with about 7 mV sigma)")
     reasons = {
-        "access": (f"access {chosen.access_w:g}/{chosen.access_l:g}: longest length that flips within "
-                   f"{FLIP_TARGET * 1e9:g} ns at fs, reads {current * 1e6:.1f} ua at tt"),
-        "down": (f"pull-down {chosen.down_w:g}/{chosen.down_l:g}: minimum size, "
-                 f"{ratio:.1f} times the access current at tt"),
-        "up": (f"pull-up {chosen.up_w:g}/{chosen.up_l:g}: fastest fs flip among lengths "
-               f"{min(UP_LENGTHS):g} to {slowest_up:g}, {flip * 1e9:.2f} ns"),
+        "access": (f"access {chosen.access_w:g}/{chosen.access_l:g}: least read current at sf ({current * 1e6:.1f} ua) "
+                   f"with {charge * 1e15:.2f} ff of wordline and {rise * 1e3:.0f} mv of kick per cell"),
+        "down": (f"pull-down {chosen.down_w:g}/{chosen.down_l:g}: longest that keeps {snm * 1e3:.0f} mv read snm at "
+                 f"sf, so it limits the read current in series with the access device"),
+        "up": (f"pull-up {chosen.up_w:g}/{chosen.up_l:g}: flips in {flip * 1e9:.2f} ns at fs with this pull-down"),
     }
-    return chosen, reasons, table
+    return chosen, reasons, choices
 
 
 def report(cell, log=print):
     figures = {}
-    log("corner  read_uA  rsnm_mV  flip_ns")
+    log(f"corner  read_uA  rsnm_mV  flip_ns  kick_mV (on {KICK_LOAD * 1e15:g} fF)")
     for corner in kit.CORNERS:
         figures[f"read_{corner}"] = read_current(corner, cell)
         figures[f"rsnm_{corner}"] = read_snm(corner, cell)
         figures[f"flip_{corner}"] = flip = flip_time(corner, cell)
+        figures[f"kick_{corner}"] = kick(corner, cell)
         shown = f"{flip * 1e9:7.3f}" if flip else "   none"
-        log(f"{corner:6}  {figures[f'read_{corner}'] * 1e6:7.2f}  {figures[f'rsnm_{corner}'] * 1e3:7.1f}  {shown}")
+        log(f"{corner:6}  {figures[f'read_{corner}'] * 1e6:7.2f}  {figures[f'rsnm_{corner}'] * 1e3:7.1f}  {shown}  "
+            f"{figures[f'kick_{corner}'] * 1e3:7.1f}")
     worst = min(kit.CORNERS, key=lambda corner: figures[f"rsnm_{corner}"])
     log(f"worst read snm at {worst}: {figures[f'rsnm_{worst}'] * 1e3:.1f} mV, design target {RSNM_TARGET * 1e3:g} mV")
     flip = figures["flip_fs"]
@@ -366,13 +400,13 @@ def report(cell, log=print):
     wordline = wordline_cap("tt", cell)
     log(f"wordline load per cell at tt: {wordline * 1e15:.2f} fF")
 
+    # the read load is the column's, measured by the column step with the data line and its read load
+    import column
     junction = bitline_cap("tt", cell)
-    wire = ROWS * ROW_PITCH * WIRE_PER_UM
-    total = ROWS * junction + wire + READ_PATH_LOAD
+    total = column.bitline_load("tt")
     slew = figures["read_tt"] / total
-    log(f"bitline at tt: {ROWS} cells x {junction * 1e15:.2f} fF + wire estimate {wire * 1e15:.1f} fF "
-        f"+ read path {READ_PATH_LOAD * 1e15:.1f} fF = {total * 1e15:.1f} fF, "
-        f"slew {slew * 1e3 / 1e12:.3f} mV/ps")
+    log(f"bitline at tt: {ROWS} cells x {junction * 1e15:.2f} fF of junction, {total * 1e15:.1f} fF of read load "
+        f"with the data line, slew {slew * 1e3 / 1e12:.3f} mV/ps")
 
     leak = leakage("ff", cell)
     ratio = (ROWS - 1) * leak / figures["read_ff"]

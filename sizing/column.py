@@ -13,8 +13,11 @@ import kit  # noqa: E402
 from precharge import (cells, column, deck, device_sizes, edge, group_width, need, read_cell, read_path,  # noqa: E402
                        resized, size_table, smallest_passing, source)
 
-READ_LAG = 0.015
 READ_SPLIT = 0.10
+# the wordline ends and the data lines settle onto the frozen bitlines before SAE, about 250 ps later at sf
+READ_PULSE = 0.4e-9
+SETTLE_WAIT = 0.25e-9
+SETTLED = 0.95
 WRITE_TIME = 0.4e-9
 WRITE_LEVEL = 0.1
 HOLD_LEVEL = 0.9
@@ -44,12 +47,13 @@ def widths(names, width):
 def bitline_load(corner, swing=LOAD_STEP):
     """Charge that a read bitline takes over a step of swing below VDD, divided by the swing (F).
 
-    The bitline carries its column, precharge (off), the selected mux leg, data line, amplifier input
-    and write driver (off), as in a read before SAE."""
+    The bitline carries its column, precharge (off), the selected mux leg, data line with its read load,
+    amplifier input and write driver (off), as in a read before SAE."""
     vdd = kit.CORNERS[corner]["vdd"]
-    body = [cells("bitcell", "precharge", "col_mux", "sense_amp", "write_driver")]
+    body = [cells("bitcell", "precharge", "col_mux", "sense_amp", "write_driver", "read_load")]
     body += column("m_", "bl", "blb", {}, vdd=vdd)
     body += read_path("m_", "bl", "blb")
+    body.append("Xrl m_dl VDD VDD VDD m_dlb VDD VDD VDD 0 VDD read_load")
     body += [f"Vforce bl 0 pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {vdd - swing:g})", f"Vblb blb 0 {vdd:g}",
              f"Vpreb m_preb 0 {vdd:g}", "Vwren m_wren 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
              "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
@@ -65,34 +69,38 @@ def read_slew(corner, load=None):
     return current / load, current, load
 
 
-def read_lag(corner, candidates):
-    """Data line lag behind the bitline at a split of READ_SPLIT, one copy for each read pass width.
+def read_settle(corner, candidates):
+    """Data-line split over the bitline split SETTLE_WAIT after the wordline falls, one copy per read pass width.
 
-    Precharge ends at 0.25 ns, then row 0, which stores 0 on the BL side, is read at 0.5 ns."""
+    Precharge ends at 0.25 ns; row 0, which stores 0 on the BL side, is read from 0.5 ns for READ_PULSE, so that
+    the bitline reaches about READ_SPLIT at sf, with the data line's read load connected."""
     vdd = kit.CORNERS[corner]["vdd"]
     text = read_cell("col_mux")
-    body = [cells("bitcell", "precharge", "sense_amp", "write_driver")]
+    body = [cells("bitcell", "precharge", "sense_amp", "write_driver", "read_load")]
     body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
              "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
-    control = ["tran 5p 1.5n"]
+    fall = 0.5e-9 + READ_PULSE
+    pulse = [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (fall - 0.05e-9, vdd), (fall + 0.05e-9, 0)]
+    control = ["tran 5p 2n"]
     for index, width in enumerate(candidates):
         tag = f"r{index}_"
         body.append(resized(text, f"col_mux_{index}", widths(READ_PASS + ISOLATION, width)))
-        body += source(f"{tag}wl", f"{tag}wl", edge(vdd, 0.5e-9, True))
+        body += source(f"{tag}wl", f"{tag}wl", pulse)
         body += source(f"{tag}preb", f"{tag}preb", edge(vdd, 0.25e-9, True)) + [f"V{tag}wren {tag}wren 0 0"]
         body += column(tag, f"{tag}bl", f"{tag}blb", {0: f"{tag}wl"}, vdd=vdd)
         body += read_path(tag, f"{tag}bl", f"{tag}blb", mux=f"col_mux_{index}")
-        control += [f"meas tran near{index} when v({tag}bl)={vdd - 0.05:.4g} fall=1",
-                    f"meas tran far{index} when v({tag}bl)={vdd - READ_SPLIT:.4g} fall=1",
-                    f"let lag{index} = v({tag}dl) - v({tag}bl)",
-                    f"meas tran gap{index} find lag{index} at=$&far{index}",
-                    f'echo "near{index} = $&near{index}"', f'echo "far{index} = $&far{index}"',
-                    f'echo "gap{index} = $&gap{index}"']
-    figures, _ = kit.run(deck("read pass lag", corner, body, control))
+        body.append(f"X{tag}rl {tag}dl VDD VDD VDD {tag}dlb VDD VDD VDD 0 VDD read_load")
+        control += [f"let bit{index} = v({tag}blb) - v({tag}bl)", f"let data{index} = v({tag}dlb) - v({tag}dl)",
+                    f"meas tran bit{index} find bit{index} at={fall + SETTLE_WAIT:.4g}",
+                    f"meas tran data{index} find data{index} at={fall + SETTLE_WAIT:.4g}",
+                    f'echo "bit{index} = $&bit{index}"', f'echo "data{index} = $&data{index}"']
+    figures, _ = kit.run(deck("read pass settling", corner, body, control))
     results = {}
     for index, width in enumerate(candidates):
-        slew = (READ_SPLIT - 0.05) / (need(figures, f"far{index}") - need(figures, f"near{index}"))
-        results[width] = (need(figures, f"gap{index}"), slew)
+        bit = need(figures, f"bit{index}")
+        if bit <= 0:
+            raise kit.SpiceError(f"no bitline split at width {width} at {corner}")
+        results[width] = (need(figures, f"data{index}") / bit, bit)
     return results
 
 
@@ -158,20 +166,20 @@ def main():
     half = len(choices) // 2
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(write_bench, "fs", choices[:half]), pool.submit(write_bench, "fs", choices[half:]),
-                pool.submit(read_lag, "sf", READ_WIDTHS)]
+                pool.submit(read_settle, "sf", READ_WIDTHS)]
         writes = {**runs[0].result(), **runs[1].result()}
         lags = runs[2].result()
     slew, current, load = read_slew("sf")
 
-    # read pass at the fastest slew
+    # read pass at the corner of the slowest pmos and fastest cell
     print(f"sf read: cell {current * 1e6:.1f} uA over {load * 1e15:.1f} fF, slew {slew * 1e-12 * 1e3:.3f} mV/ps")
-    print(f"data line lag at a {READ_SPLIT * 1e3:g} mV split, sf")
-    print("read and isolation w_um  lag_mV  bitline slew_mV/ps")
+    print(f"data-line split over bitline split {SETTLE_WAIT * 1e12:.0f} ps after the wordline falls, sf")
+    print("read and isolation w_um  ratio  bitline split_mV")
     for width in READ_WIDTHS:
-        lag, measured = lags[width]
-        print(f"{width:23.3g}  {lag * 1e3:6.1f}  {measured * 1e-12 * 1e3:8.3f}")
-    read = smallest_passing(READ_WIDTHS, lags, lambda result: abs(result[0]) <= READ_LAG)
-    reason = f"data line within {abs(lags[read][0]) * 1e3:.1f} mV of the bitline at the sf slew"
+        ratio, bit = lags[width]
+        print(f"{width:23.3g}  {ratio:5.3f}  {bit * 1e3:8.1f}")
+    read = smallest_passing(READ_WIDTHS, lags, lambda result: result[0] >= SETTLED)
+    reason = f"data line at {lags[read][0] * 100:.0f} percent of the bitline split {SETTLE_WAIT * 1e12:.0f} ps after the wordline falls at sf"
     rows.append(("read pass XR XRB", read, group_width(mux, READ_PASS), reason))
     rows.append(("isolation XI XIB", read, group_width(mux, ISOLATION), "in series with the read pass, same width"))
     print()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing step of the replica column, detector, delay chain and control, with the split budget per corner."""
+"""Sizing step of the replica column and its trim, the data-line read load, the write end and the wordline enable."""
 
 import argparse
 import math
@@ -9,25 +9,25 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bitcell  # noqa: E402
 import column  # noqa: E402
 import kit  # noqa: E402
-from precharge import (NETLIST, NetlistError, cells, deck, device_sizes, edge, need, read_cell,  # noqa: E402
-                       size_table, source, worst_corner)
+from precharge import (BITLINE_WIRE_FF, NetlistError, cells, deck, edge, need, read_cell, size_table,  # noqa: E402
+                       source, worst_corner)
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-REPLICA_TARGET = 0.015
-STEP_TARGET = 0.025
-STAGES = 7
-STACK_COUNTS = (1, 2, 3, 4, 6, 8)
-SENSE_INPUT = 0.050
-RESOLVED = 0.8
+
+# split that the logic from the replica trip to the wordline's fall may add at sf, the corner of the fastest cell
+UNTRACKED_TARGET = 0.060
+# trim step at the corner where it is largest (the detector's swing follows the pmos threshold, largest at sf)
+STEP_TARGET = 0.045
+# the cell must have flipped this long before a write's wordline falls at fs
+WRITE_MARGIN = 0.15e-9
+
+# kit's mim capacitance per um^2, for the printed plate size
+MIM_DENSITY = 2.0e-15
 WORKERS = 2
 
-# estimated wire of SAE and SAEB along the sense row, four groups of four columns
-SAE_WIRE_FF = 10
-
-
-# split formulas
 
 def _positive(**values):
     for name, value in values.items():
@@ -35,21 +35,14 @@ def _positive(**values):
             raise ValueError(f"{name} must be a positive number, got {value!r}")
 
 
+# sizing formulas
+
 def s_replica(vdd, trip, replica_load, cells_count, bitline_load):
-    """Split on a read bitline when the detector trips (V): (VDD - V_trip) C_RBL / (N C_BL)."""
+    """Split on a read bitline when the replica trips (V): (VDD - V_trip) C_RBL / (N C_BL)."""
     _positive(vdd=vdd, replica_load=replica_load, cells_count=cells_count, bitline_load=bitline_load)
     if not 0 < trip < vdd:
         raise ValueError(f"trip level {trip!r} outside 0 to {vdd}")
     return (vdd - trip) * replica_load / (cells_count * bitline_load)
-
-
-def replica_count(vdd, trip, fixed_load, cell_load, bitline_load, target=REPLICA_TARGET):
-    """Replica cells that give the target split, C_RBL = fixed_load + N cell_load; None if out of reach."""
-    _positive(vdd=vdd, fixed_load=fixed_load, cell_load=cell_load, bitline_load=bitline_load, target=target)
-    room = target * bitline_load - (vdd - trip) * cell_load
-    if room <= 0:
-        return None
-    return (vdd - trip) * fixed_load / room
 
 
 def split_step(slew, delay):
@@ -58,13 +51,32 @@ def split_step(slew, delay):
     return slew * delay
 
 
-def stacks_for_step(steps, target=STEP_TARGET):
-    """Stack count whose step is nearest the target, from {count: step}."""
-    if not steps:
-        raise ValueError("no stack counts")
-    for count, value in steps.items():
-        _positive(count=count, step=value)
-    return min(steps, key=lambda count: (abs(steps[count] - target), count))
+def read_load(current, tail, target, column_load):
+    """Data-line capacitance (F) that holds the share current x tail / C_read to the target.
+
+    Zero when the column alone already does."""
+    _positive(current=current, tail=tail, target=target, column_load=column_load)
+    return max(0.0, current * tail / target - column_load)
+
+
+def swing(step_time, cells_count, current, unit):
+    """Effective replica swing (V) from the delay one unit capacitor adds: dt N I / C_unit."""
+    _positive(step_time=step_time, cells_count=cells_count, current=current, unit=unit)
+    return step_time * cells_count * current / unit
+
+
+def unit_capacitor(step, cells_count, read_load_total, replica_swing):
+    """Trim unit (F) whose charge gives the step on the read load: step N C_read / swing."""
+    _positive(step=step, cells_count=cells_count, read_load_total=read_load_total, replica_swing=replica_swing)
+    return step * cells_count * read_load_total / replica_swing
+
+
+def write_stages(stages, flip, fall, stage_delay, margin=WRITE_MARGIN):
+    """Delay stages that leave the margin between a write's flip and its wordline's fall, from a run with stages."""
+    _positive(flip=flip, fall=fall, stage_delay=stage_delay, margin=margin)
+    if not isinstance(stages, int) or stages < 0:
+        raise ValueError(f"stage count must be a whole number, got {stages!r}")
+    return max(0, math.ceil(stages - (fall - flip - margin) / stage_delay))
 
 
 def count_instances(text, subckt):
@@ -79,248 +91,117 @@ def count_instances(text, subckt):
     return count
 
 
-# netlist variants
-
-def replica_open(text=None):
-    """replica_column renamed replica_column_open, with the gate of every precharge tied to its own supply.
-
-    The replica precharge is gated inside the cell by the delayed replica wordline, so a bench that forces
-    RBL from a source would fight it. This copy is made from the committed netlist at run time, with the
-    precharge off, to read the detector trip and the RBL load."""
-    text = read_cell("replica_column") if text is None else text
-    lines, renamed, tied = [], False, 0
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            if len(fields) < 2 or fields[1] != "replica_column":
-                raise NetlistError(f"not the replica_column subcircuit: {line}")
-            line = " ".join([fields[0], "replica_column_open"] + fields[2:])
-            renamed = True
-        elif fields and fields[0][0] in "Xx" and fields[-1] == "precharge":
-            if len(fields) != 6:
-                raise NetlistError(f"precharge instance without its four ports: {line}")
-            fields[3] = fields[4]
-            line = " ".join(fields)
-            tied += 1
-        lines.append(line)
-    if not renamed:
-        raise NetlistError("no .subckt replica_column line")
-    if not tied:
-        raise NetlistError("replica_column has no precharge instance")
-    return "\n".join(lines) + "\n"
+def mim_edge(capacitance):
+    """Side (um) of a square kit mim capacitor of the given capacitance."""
+    _positive(capacitance=capacitance)
+    return math.sqrt(capacitance / MIM_DENSITY)
 
 
-def stage_with_stacks(count):
-    """delay_stage with a given number of parallel cell stacks, named delay_stage_s<count>."""
-    text = read_cell("delay_stage")
-    kept, access, driver = [], None, None
-    for line in text.splitlines():
-        name = line.split()[0].upper() if line.strip() else ""
-        if re.fullmatch(r"XA\d+", name):
-            access = access or line
-            continue
-        if re.fullmatch(r"XD\d+", name):
-            driver = driver or line
-            continue
-        if line.strip().lower().startswith(".subckt"):
-            line = line.replace("delay_stage", f"delay_stage_s{count}", 1)
-        kept.append(line)
-    if access is None or driver is None:
-        raise NetlistError("delay_stage has no cell stack")
-    stacks = []
-    for k in range(1, count + 1):
-        stacks.append(re.sub(r"\bZ1\b", f"Z{k}", re.sub(r"^XA\d+", f"XA{k}", access)))
-        stacks.append(re.sub(r"\bZ1\b", f"Z{k}", re.sub(r"^XD\d+", f"XD{k}", driver)))
-    return "\n".join(kept[:1] + stacks + kept[1:]) + "\n"
+# benches
 
+def path_body(corner, code, write=False):
+    """Control, replica column, delay chain, 16 wordline drivers, the row of cells on WL0 and one full column.
 
-def chain_with_stacks(count):
-    text = read_cell("delay_chain").replace(".subckt delay_chain", f".subckt delay_chain_s{count}", 1)
-    lines = [re.sub(r"\bdelay_stage$", f"delay_stage_s{count}", line) for line in text.splitlines()]
-    return stage_with_stacks(count) + "\n".join(lines) + "\n"
-
-
-# replica column
-
-def replica_statics(corner):
-    """Detector trip level (V) and the read current of one replica cell (A)."""
+    Row 0, column 0 holds 0 for a read; a write drives 0 onto a cell that holds 1."""
     vdd = kit.CORNERS[corner]["vdd"]
-    body = [cells("replica_cell", "precharge"), replica_open(),
-            "Xtrip 0 trwl dtrip VDD 0 replica_column_open", "Vtrip xtrip.rbl 0 0",
-            "Xone rone VDD VDD 0 replica_cell", f"Vone rone 0 {vdd:g}"]
-    control = ["op", "let current = -i(Vone)", 'echo "replica_current = $&current"',
-               f"dc Vtrip 0 {vdd:g} 0.002", f"meas dc trip when v(dtrip)={vdd / 2:.4g} cross=1",
-               'echo "trip = $&trip"']
-    figures, _ = kit.run(deck("detector trip and replica current", corner, body, control))
-    return need(figures, "trip"), need(figures, "replica_current")
+    body = [cells("bitcell", "replica_cell", "delay_stage", "wl_driver", "precharge", "col_mux", "sense_amp",
+                  "write_driver", "control", "replica_column", "delay_chain", "read_load")]
+    body += source("clk", "clk", edge(vdd, 1.0e-9, True))
+    trim = ["VDD" if (code >> bit) & 1 else "0" for bit in range(3)]
+    wer = "VDD" if write else "0"
+    body += [f"Xctl clk VDD {wer} det wendn rwl preb wlen wren sae saeb qlat act VDD 0 control",
+             f".ic v(act)=0 v(xctl.actb)={vdd:g}",
+             f"Xrep wlen act {' '.join(trim)} rwl det VDD 0 replica_column",
+             f"Xdly det {wer} wendn VDD 0 delay_chain"]
+    for row in range(16):
+        body += [f"Xw{row} {'VDD' if row == 0 else '0'} VDD wlen wl{row} VDD 0 wl_driver",
+                 f"Cwire_est_wl{row} wl{row} 0 10f"]
+    body += [f"Xr{c} VDD VDD wl0 VDD 0 bitcell" for c in range(1, 16)]
+    body += [f"Xc{row} bl blb wl{row} VDD 0 bitcell" for row in range(16)]
+    stored = {0: vdd if write else 0}
+    body.append(".ic " + " ".join(f"v(xc{row}.q)={stored.get(row, 0):g} v(xc{row}.qb)={vdd - stored.get(row, 0):g}"
+                                  for row in range(16)))
+    body += [f"Cwire_est_bl bl 0 {BITLINE_WIRE_FF}f", f"Cwire_est_blb blb 0 {BITLINE_WIRE_FF}f",
+             "Xpc bl blb preb VDD precharge",
+             "Xmx bl VDD VDD VDD blb VDD VDD VDD VDD 0 0 0 0 VDD VDD VDD sae preb dl dlb VDD 0 col_mux",
+             "Xsa dl dlb sae saeb op on VDD 0 sense_amp", "Xwd 0 wren dl dlb VDD 0 write_driver",
+             f"Xrl dl VDD VDD VDD dlb VDD VDD VDD {wer} VDD read_load"]
+    return body
 
 
-def timing_bench(corner, trip):
-    """Replica load, chain stage delays, shared delay and the control's pulses at one corner."""
+def read_path(corner, code):
+    """Edges of a read of row 0 (s, from the wordline's rise at half swing) and the split at SAE (V)."""
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    swing = vdd - trip
-    step = f"pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {trip:.4g})"
-    body = [cells("replica_cell", "precharge", "replica_column", "delay_stage", "delay_chain", "control",
-                  "wl_driver", "col_mux", "sense_amp", "sense_row"), replica_open()]
-
-    # replica bitline load and one replica cell, forced from VDD to the trip level
-    body += ["Xload 0 lrwl dload VDD 0 replica_column_open", f"Vload xload.rbl 0 {step}",
-             "Xcell rcell 0 VDD 0 replica_cell", f"Vcell rcell 0 {step}"]
-
-    # access latch to SAE through the replica, the tap mux at code 0 and the SAE driver, wired as in the macro
-    body += source("clk", "clk", edge(vdd, 0.4e-9, True))
-    body += ["Xctl clk VDD 0 tap tap7 wlr preb wlen wren sae saeb qlat act VDD 0 control",
-             f".ic v(act)=0 v(xctl.actb)={vdd:g}",
-             "Xwlr VDD VDD wlen wlr VDD 0 wl_driver", "Cwire_est_wlr wlr 0 100f",
-             "Xrun act rwl det VDD 0 replica_column", "Xchain det 0 0 0 tap tap7 VDD 0 delay_chain"]
-    body += sense_load("a", "sae", "saeb", "preb", vdd, vdd)
-
-    # QLAT after SAE and the amplifier decision, SAE from a tap edge at 1.5 ns
-    body += source("qtap", "qtap", edge(vdd, 1.5e-9, True)) + source("qclk", "qclk", edge(vdd, 0.4e-9, True))
-    body += ["Xq qclk VDD 0 qtap 0 0 qpreb qwlen qwren qsae qsaeb qqlat qact VDD 0 control",
-             f".ic v(qact)=0 v(xq.actb)={vdd:g}"]
-    body += sense_load("b", "qsae", "qsaeb", "qpreb", vdd, vdd - SENSE_INPUT)
-    if (NETLIST / "out_latch.sp").exists():
-        body.append(read_cell("out_latch"))
-        body += [f"Xlatch{k} boutp{k} boutn{k} qqlat q{k} VDD 0 out_latch" for k in range(4)]
-        body += [f"Cq{k} q{k} 0 20f" for k in range(4)]
-
-    control = ["tran 5p 4n",
-               "meas tran qload integ i(Vload) from=0.1n to=1.5n", "meas tran qcell integ i(Vcell) from=0.1n to=1.5n"]
-    control += [f"meas tran ttrip when v(xrun.rbl)={trip:.4g} fall=1",
-                f"meas tran twl when v(rwl)={half:.4g} rise=1",
-                "meas tran before find v(sae) at=$&ttrip",
-                f"meas tran tsae when v(sae)={half:.4g} cross=1 td=$&ttrip",
-                f"meas tran qsaeup when v(qsae)={half:.4g} rise=1 td=1.2n",
-                f"meas tran qlatup when v(qqlat)={half:.4g} rise=1 td=1.2n",
-                "let spread = abs(v(boutp0) - v(boutn0))",
-                f"meas tran resolved when spread={RESOLVED * vdd:.4g} rise=1 td=1.2n",
-                "let decide = v(boutp0) - v(boutn0)",
-                "meas tran decided find decide at=3.9n",
-                f"meas tran setlow when v(xq.sb)={half:.4g} fall=1",
-                f"meas tran sethigh when v(xq.sb)={half:.4g} rise=1 td=0.4n",
-                "meas tran actset find v(qact) at=1.2n"]
-    names = (["qload", "qcell", "ttrip", "twl", "before", "tsae", "qsaeup", "qlatup", "resolved", "decided", "setlow",
-              "sethigh", "actset"])
-    control += [f'echo "{name} = $&{name}"' for name in names]
-    figures, _ = kit.run(deck("replica, chain and control timing", corner, body, control))
-
-    result = {"replica_load": abs(need(figures, "qload")) / swing, "cell_load": abs(need(figures, "qcell")) / swing}
-    result["trip_time"] = need(figures, "ttrip") - need(figures, "twl")
-    result["shared"] = need(figures, "tsae") - need(figures, "ttrip")
-    result["sae_before_trip"] = need(figures, "before") / vdd
-    result["qlat_delay"] = need(figures, "qlatup") - need(figures, "qsaeup")
-    result["resolve"] = need(figures, "resolved") - need(figures, "qsaeup")
-    result["decision_right"] = need(figures, "decided") > 0
-    result["set_pulse"] = need(figures, "sethigh") - need(figures, "setlow")
-    result["act_set"] = need(figures, "actset") / vdd
+    edges = {"wl": ("wl0", "rise"), "rwl": ("rwl", "rise"), "trip": ("det", "rise"), "wlen": ("wlen", "fall"),
+             "fall": ("wl0", "fall"), "sae": ("sae", "rise")}
+    control = ["tran 2p 5n"]
+    for name, (node, direction) in edges.items():
+        control += [f"meas tran {name} when v({node})={half:.4g} {direction}=1 td=1n", f'echo "{name} = $&{name}"']
+    control += ["let pair = v(blb) - v(bl)", "let data = v(dlb) - v(dl)",
+                "meas tran split find pair at=$&sae", "meas tran dsplit find data at=$&sae",
+                'echo "split = $&split"', 'echo "dsplit = $&dsplit"']
+    figures, _ = kit.run(deck(f"read path, code {code}", corner, path_body(corner, code), control))
+    start = need(figures, "wl")
+    result = {name: need(figures, name) - start for name in edges if name != "wl"}
+    result.update(split=need(figures, "split"), dsplit=need(figures, "dsplit"))
     return result
 
 
-def stage_delays(corner):
-    """Stage delay of the delay chain at trim code 0, for a rising and a falling edge at its input."""
+def write_path(corner):
+    """Time from the wordline's rise to the cell's flip and to the wordline's fall, in a write at code 0 (s).
+
+    The flip is taken where the node that the write does not pull reaches half swing, the later of the two."""
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    body = [cells("delay_stage", "delay_chain")]
-    body += source("det", "sdet", [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (5.45e-9, vdd), (5.55e-9, 0)])
-    body += ["Xstage sdet 0 0 0 stap stap7 VDD 0 delay_chain",
-             "Xstap VDD stap 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"]
-    control = ["tran 5p 10n"]
-    for k in range(1, STAGES + 1):
-        node = "stap7" if k == STAGES else f"xstage.t{k}"
-        control += [f"meas tran up{k} when v({node})={half:.4g} rise=1 td=0.4n",
-                    f"meas tran dn{k} when v({node})={half:.4g} fall=1 td=5.4n",
-                    f'echo "up{k} = $&up{k}"', f'echo "dn{k} = $&dn{k}"']
-    figures, _ = kit.run(deck("delay chain stages", corner, body, control))
-    rise = (need(figures, f"up{STAGES}") - need(figures, "up1")) / (STAGES - 1)
-    fall = (need(figures, f"dn{STAGES}") - need(figures, "dn1")) / (STAGES - 1)
-    return rise, fall
+    control = ["tran 2p 5n",
+               f"meas tran wl when v(wl0)={half:.4g} rise=1 td=1n", f"meas tran fall when v(wl0)={half:.4g} fall=1 td=1n",
+               f"meas tran flip when v(xc0.qb)={half:.4g} rise=1 td=1n",
+               'echo "wl = $&wl"', 'echo "fall = $&fall"', 'echo "flip = $&flip"']
+    figures, _ = kit.run(deck("write path", corner, path_body(corner, 0, write=True), control))
+    start = need(figures, "wl")
+    return need(figures, "flip") - start, need(figures, "fall") - start
 
 
-def sense_load(tag, sae, saeb, preb, bl, blb):
-    """The sense row on SAE and SAEB, four amplifiers and eight isolation gates, leg 0 selected.
-
-    Bit 0 reads bl against blb through 1 kohm; every other bitline sits at VDD."""
-    bitlines = " ".join(f"{tag}bl{k}" if k == 0 else "VDD" for k in range(16))
-    complements = " ".join(f"{tag}blb{k}" if k == 0 else "VDD" for k in range(16))
-    outputs = " ".join(f"{tag}outp{k}" for k in range(4)) + " " + " ".join(f"{tag}outn{k}" for k in range(4))
-    datalines = " ".join(f"{tag}dl{k}" for k in range(4)) + " " + " ".join(f"{tag}dlb{k}" for k in range(4))
-    return [f"V{tag}bl {tag}blsrc 0 {bl:.4g}", f"R{tag}bl {tag}blsrc {tag}bl0 1k",
-            f"V{tag}blb {tag}blbsrc 0 {blb:.4g}", f"R{tag}blb {tag}blbsrc {tag}blb0 1k",
-            f"X{tag}row {bitlines} {complements} VDD 0 0 0 0 VDD VDD VDD {sae} {saeb} {preb} {datalines} "
-            f"{outputs} VDD 0 sense_row",
-            f"Cwire_est_{tag}sae {sae} 0 {SAE_WIRE_FF}f", f"Cwire_est_{tag}saeb {saeb} 0 {SAE_WIRE_FF}f"]
-
-
-def stack_sweep(corner="tt"):
-    """Rising stage delay of chains built from stages with 1 to 4 parallel cell stacks."""
+def stage_delay(corner):
+    """Delay of one delay stage (s), the mean of both edges through a chain of four."""
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    body = [chain_with_stacks(count) for count in STACK_COUNTS]
-    body += source("det", "sdet", edge(vdd, 0.5e-9, True))
-    control = ["tran 5p 6n"]
-    for count in STACK_COUNTS:
-        body.append(f"Xs{count} sdet 0 0 0 tap{count} last{count} VDD 0 delay_chain_s{count}")
-        control += [f"meas tran first{count} when v(xs{count}.t1)={half:.4g} rise=1",
-                    f"meas tran last{count} when v(last{count})={half:.4g} rise=1",
-                    f'echo "first{count} = $&first{count}"', f'echo "last{count} = $&last{count}"']
-    figures, _ = kit.run(deck("stage delay against stack count", corner, body, control))
-    return {count: (need(figures, f"last{count}") - need(figures, f"first{count}")) / (STAGES - 1)
-            for count in STACK_COUNTS}
-
-
-# address path against WLEN
-
-def wlen_margin(corner):
-    """WLEN rise after the last predecoder line settles, from one clock edge that changes A[5:2]."""
-    missing = [name for name in ("dff", "row_predecoder", "wl_driver", "replica_column")
-               if not (NETLIST / f"{name}.sp").exists()]
-    if missing:
-        return None, "netlist/" + ", ".join(f"{name}.sp" for name in missing) + " missing"
-    vdd = kit.CORNERS[corner]["vdd"]
-    half = vdd / 2
-    body = [cells("dff", "row_predecoder", "wl_driver", "control", "replica_cell", "precharge", "replica_column")]
-    body += source("clk", "clk", [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (1.45e-9, vdd), (1.55e-9, 0),
-                                  (2.45e-9, 0), (2.55e-9, vdd)])
-    body += source("addr", "addr", edge(vdd, 1.6e-9, True))
-    for bit in range(2, 6):
-        body.append(f"Xr{bit} addr clk a{bit} a{bit}b VDD 0 dff")
-    lines = " ".join(f"p{group}_{k}" for group in (0, 1) for k in range(4))
-    body.append(f"Xpre a2 a3 a4 a5 {lines} VDD 0 row_predecoder")
-    for row in range(16):
-        body.append(f"Xw{row} p0_{row % 4} p1_{row // 4} wlen wl{row} VDD 0 wl_driver")
-        body.append(f"Cwire_est_wl{row} wl{row} 0 10f")
-    body += ["Xwlr VDD VDD wlen wlr VDD 0 wl_driver", "Cwire_est_wlr wlr 0 100f"]
-    body += source("tap", "tap", [(0, 0), (1.55e-9, 0), (1.65e-9, vdd), (2.05e-9, vdd), (2.15e-9, 0)])
-    body += ["Xctl clk VDD 0 tap 0 wlr preb wlen wren sae saeb qlat act VDD 0 control",
-             f".ic v(act)=0 v(xctl.actb)={vdd:g}"]
-
-    # the replica wordline driver loads ACT, as in the macro
-    body.append("Xrep act rwl det VDD 0 replica_column")
+    body = [cells("delay_stage")]
+    body += source("in", "in", [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (2.45e-9, vdd), (2.55e-9, 0)])
+    nodes = ["in"] + [f"n{k}" for k in range(1, 5)]
+    body += [f"Xs{k} {nodes[k - 1]} {nodes[k]} VDD 0 delay_stage" for k in range(1, 5)] + ["Xload n4 nl VDD 0 delay_stage"]
     control = ["tran 2p 4.5n"]
-    for group in (0, 1):
-        for k in (0, 3):
-            edge_name = "fall" if k == 0 else "rise"
-            control.append(f"meas tran p{group}{k} when v(p{group}_{k})={half:.4g} {edge_name}=1 td=2.4n")
-    control += [f"meas tran on when v(wlen)={half:.4g} rise=1 td=2.4n"]
-    names = ["p00", "p03", "p10", "p13", "on"]
-    control += [f'echo "{name} = $&{name}"' for name in names]
-    figures, _ = kit.run(deck("wlen against the address path", corner, body, control))
-    settled = max(need(figures, name) for name in names[:-1])
-    return need(figures, "on") - settled, ""
+    for name, node in (("a", "n1"), ("b", "n4")):
+        control += [f"meas tran {name}r when v({node})={half:.4g} rise=1", f"meas tran {name}f when v({node})={half:.4g} fall=1",
+                    f'echo "{name}r = $&{name}r"', f'echo "{name}f = $&{name}f"']
+    figures, _ = kit.run(deck("delay stage", corner, body, control))
+    return ((need(figures, "br") - need(figures, "ar")) + (need(figures, "bf") - need(figures, "af"))) / 6
+
+
+def wlen_load():
+    """Gate width (um) on WLEN: the WLEN input of sixteen wordline drivers and the replica wordline driver."""
+    driver = read_cell("wl_driver")
+    per_driver = 0.0
+    for line in driver.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[2] == "WLEN":
+            per_driver += float(re.search(r"\bw=(\S+)", line).group(1))
+    if per_driver == 0:
+        raise NetlistError("wl_driver has no device on WLEN")
+    replica = sum(float(re.search(r"\bw=(\S+)", line).group(1)) for line in read_cell("replica_column").splitlines()
+                  if line.split()[:1] and line.split()[0][0] in "Xx" and len(line.split()) > 5
+                  and line.split()[2] == "WLEN")
+    return 16 * per_driver, replica
 
 
 # report
 
 def corner_figures(corner):
-    vdd = kit.CORNERS[corner]["vdd"]
-    trip, replica_current = replica_statics(corner)
-    slew, current, load = column.read_slew(corner)
-    result = timing_bench(corner, trip)
-    result["stage_rise"], result["stage_fall"] = stage_delays(corner)
-    result.update(vdd=vdd, trip=trip, replica_current=replica_current, slew=slew, current=current, bitline_load=load)
-    return corner, result
+    current = bitcell.read_current(corner, read_cell("bitcell"))
+    load = column.bitline_load(corner)
+    codes = {code: read_path(corner, code) for code in (0, 1)}
+    return corner, {"current": current, "load": load, "codes": codes}
 
 
 def main():
@@ -330,113 +211,79 @@ def main():
     corners = options.corner or list(CORNERS)
 
     replica_text = read_cell("replica_column")
-    replicas = count_instances(replica_text, "replica_cell")
-    stage = device_sizes(read_cell("delay_stage"))
-    stacks_now = sum(1 for name in stage if re.fullmatch(r"XA\d+", name))
-
+    cells_count = count_instances(replica_text, "replica_cell")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(corner_figures, corners))
-        sweep = pool.submit(stack_sweep, "tt") if "tt" in corners and stacks_now else None
-        margins = {corner: pool.submit(wlen_margin, corner) for corner in ("tt", "fs") if corner in corners}
-        sweep = sweep.result() if sweep else None
-        margins = {corner: future.result() for corner, future in margins.items()}
+        write = pool.submit(write_path, "fs") if "fs" in corners else None
+        stage = pool.submit(stage_delay, "fs") if "fs" in corners else None
+        write = write.result() if write else None
+        stage = stage.result() if stage else None
 
-    # replica column and detector
-    print(f"replica column: {replicas} cells, detector trip and loads (the last column times RBL from RWL at 50 "
-          "percent to the trip, as a check of the formula)")
-    print("corner  vdd   trip_V  C_RBL_fF  cell_fF  C_BL_fF  I_cell_uA  I_rep/I_cell  s_replica_mV  "
-          "slew x t_trip_mV")
+    print(f"read path, {cells_count} replica cells, times from the wordline's rise at half swing (ps)")
+    print("corner  I_cell_uA  C_read_fF  rwl_lag  trip0  wl_fall0  trip1  split0_mV  split1_mV  step_mV  untracked_mV")
     for corner in corners:
         r = results[corner]
-        r["s_replica"] = s_replica(r["vdd"], r["trip"], r["replica_load"], replicas, r["bitline_load"])
-        r["s_trip"] = r["slew"] * r["trip_time"] if r["trip_time"] > 0 else math.nan
-        print(f"{corner:6}  {r['vdd']:4.2f}  {r['trip']:6.3f}  {r['replica_load'] * 1e15:8.1f}  "
-              f"{r['cell_load'] * 1e15:7.2f}  {r['bitline_load'] * 1e15:7.1f}  {r['current'] * 1e6:9.1f}  "
-              f"{r['replica_current'] / r['current']:12.2f}  {r['s_replica'] * 1e3:12.1f}  {r['s_trip'] * 1e3:16.1f}")
-    print()
-
-    # chain and shared delay
-    print("delay chain (trim code 0) and shared delay from the detector trip to SAE")
-    print("corner  slew_mV/ps  stage_rise_ps  stage_fall_ps  step_mV  t_shared_ps  SAE edge  slew x t_shared_mV")
-    for corner in corners:
-        r = results[corner]
-        r["step"] = split_step(r["slew"], r["stage_rise"])
-        r["sae_edge"] = "falls" if r["sae_before_trip"] > 0.5 else "rises"
-        r["s_shared"] = split_step(r["slew"], r["shared"])
-        print(f"{corner:6}  {r['slew'] * 1e-9:10.3f}  {r['stage_rise'] * 1e12:13.1f}  {r['stage_fall'] * 1e12:13.1f}  "
-              f"{r['step'] * 1e3:7.1f}  {r['shared'] * 1e12:11.1f}  {r['sae_edge']:8s}  {r['s_shared'] * 1e3:18.1f}")
-    print()
-
-    falling = [corner for corner in corners if results[corner]["sae_edge"] == "falls"]
-    if falling:
-        print(f"SAE is high before the trip and falls at it at {', '.join(falling)}: DET should rise as RBL falls, "
-              "so an edge through the tap mux or the SAE gate is inverted")
-        print()
-
-    print("split budget (mV)")
-    print("corner  s_replica  slew x t_shared  split(0)  step")
-    for corner in corners:
-        r = results[corner]
-        print(f"{corner:6}  {r['s_replica'] * 1e3:9.1f}  {r['s_shared'] * 1e3:15.1f}  "
-              f"{(r['s_replica'] + r['s_shared']) * 1e3:8.1f}  {r['step'] * 1e3:4.1f}")
-    corner, value = worst_corner({corner: results[corner]["s_replica"] + results[corner]["s_shared"]
-                                  for corner in corners}, larger_is_worse=True)
-    print(f"largest split(0) at {corner}: {value * 1e3:.1f} mV")
-    corner, value = worst_corner({corner: results[corner]["step"] for corner in corners}, larger_is_worse=False)
-    print(f"smallest step at {corner}: {value * 1e3:.1f} mV")
+        zero, one = r["codes"][0], r["codes"][1]
+        r["slew"] = zero["split"] / zero["fall"]
+        r["untracked"] = split_step(r["slew"], zero["fall"] - zero["trip"])
+        r["step"] = one["split"] - zero["split"]
+        print(f"{corner:6}  {r['current'] * 1e6:9.1f}  {r['load'] * 1e15:9.1f}  {zero['rwl'] * 1e12:7.0f}  "
+              f"{zero['trip'] * 1e12:5.0f}  {zero['fall'] * 1e12:8.0f}  {one['trip'] * 1e12:5.0f}  "
+              f"{zero['split'] * 1e3:9.1f}  {one['split'] * 1e3:9.1f}  {r['step'] * 1e3:7.1f}  "
+              f"{r['untracked'] * 1e3:12.1f}")
+    early = [corner for corner in corners if results[corner]["codes"][0]["rwl"] < 0]
+    if early:
+        print(f"RWL rises before the wordline at {', '.join(early)}, so the replica gains a start the bitline lacks")
     print()
 
     rows = []
-    if "tt" in results:
-        tt = results["tt"]
-        fixed = tt["replica_load"] - replicas * tt["cell_load"]
-        wanted = replica_count(tt["vdd"], tt["trip"], fixed, tt["cell_load"], tt["bitline_load"])
-        if wanted is None:
-            print(f"no replica count gives {REPLICA_TARGET * 1e3:g} mV at tt: the cells' own load alone exceeds it")
-        else:
-            rows.append(("replica cells", math.ceil(wanted), replicas,
-                         f"{REPLICA_TARGET * 1e3:g} mV at the detector trip at tt"))
-    if not stacks_now:
-        print("stack sweep skipped: delay_stage is an inverter pair with no cell stack, so there is no stack "
-              "count to size")
-        print("stage delay for a 25 mV step: " + ", ".join(
-            f"{corner} {STEP_TARGET / results[corner]['slew'] * 1e12:.0f} ps" for corner in corners))
-        print()
-    if sweep:
-        steps = {count: split_step(results["tt"]["slew"], delay) for count, delay in sweep.items()}
-        print("stage stacks at tt  stage_rise_ps  step_mV")
-        for count in STACK_COUNTS:
-            print(f"{count:18d}  {sweep[count] * 1e12:13.1f}  {steps[count] * 1e3:7.1f}")
-        print()
-        best = stacks_for_step(steps)
-        if abs(steps[best] - STEP_TARGET) > 0.25 * STEP_TARGET:
-            print(f"no stack count gives {STEP_TARGET * 1e3:g} mV at tt, the stage delay levels off at "
-                  f"{min(sweep.values()) * 1e12:.0f} ps against {STEP_TARGET / results['tt']['slew'] * 1e12:.0f} ps "
-                  "needed at this slew")
-            print()
-        rows.append(("delay stage cell stacks", best, stacks_now,
-                     f"step {steps[best] * 1e3:.1f} mV at tt, nearest {STEP_TARGET * 1e3:g} mV"))
+    if "sf" in results:
+        sf = results["sf"]
+        tail = sf["codes"][0]["fall"] - sf["codes"][0]["trip"]
+        present = mim_in(read_cell("read_load"), "XCDL0")
+        column_only = sf["load"] - present
+        wanted = read_load(sf["current"], tail, UNTRACKED_TARGET, column_only)
+        rows.append(("read load per data line (fF)", wanted * 1e15, present * 1e15,
+                     f"{sf['current'] * 1e6:.1f} uA for {tail * 1e12:.0f} ps from trip to wordline fall at sf gives "
+                     f"{UNTRACKED_TARGET * 1e3:g} mV; a {mim_edge(max(wanted, 1e-15)):.1f} um square mim"))
+        step_time = sf["codes"][1]["trip"] - sf["codes"][0]["trip"]
+        unit_now = mim_in(replica_text, "XT0_0")
+        replica_swing = swing(step_time, cells_count, sf["current"], unit_now)
+        unit = unit_capacitor(STEP_TARGET, cells_count, sf["load"], replica_swing)
+        rows.append(("trim unit capacitor (fF)", unit * 1e15, unit_now * 1e15,
+                     f"{STEP_TARGET * 1e3:g} mV step at sf, replica swing {replica_swing:.2f} V over "
+                     f"{cells_count} cells; a {mim_edge(unit):.2f} um square mim"))
+    if write:
+        flip, fall = write
+        present = count_instances(read_cell("delay_chain"), "delay_stage")
+        wanted = write_stages(present, flip, fall, stage)
+        rows.append(("write end delay stages", max(wanted, 1), present,
+                     f"at fs and code 0 the cell flips {flip * 1e12:.0f} ps and the wordline falls {fall * 1e12:.0f} ps "
+                     f"after its rise, {stage * 1e12:.0f} ps a stage, {WRITE_MARGIN * 1e12:.0f} ps of margin"))
     if rows:
         size_table(rows)
         print()
 
-    # control
-    print("control")
-    for corner, (margin, why) in margins.items():
-        if margin is None:
-            print(f"  wlen margin at {corner}: not run, {why}")
-        else:
-            print(f"  wlen rises {margin * 1e12:.0f} ps after the last predecoder line at {corner}")
-    for corner in corners:
-        r = results[corner]
-        print(f"  {corner}: set pulse {r['set_pulse'] * 1e12:.0f} ps, access latch at {r['act_set']:.2f} vdd, "
-              f"qlat {r['qlat_delay'] * 1e12:.0f} ps after sae, amplifier resolves {SENSE_INPUT * 1e3:g} mV in "
-              f"{r['resolve'] * 1e12:.0f} ps, margin {(r['qlat_delay'] - r['resolve']) * 1e12:.0f} ps"
-              + ("" if r["decision_right"] else ", WRONG DECISION (outp low for dl above dlb)"))
-    if "fs" in results:
-        fs = results["fs"]
-        print(f"  fs: set pulse {fs['set_pulse'] * 1e12:.0f} ps, qlat margin over the amplifier "
-              f"{(fs['qlat_delay'] - fs['resolve']) * 1e12:.0f} ps")
+    drivers, replica = wlen_load()
+    print(f"WLEN load assumed: {drivers:.1f} um of gate in sixteen wordline drivers and {replica:.1f} um in the "
+          "replica wordline driver; the WLEN driver (XE5N, XE5P in control) is sized for it")
+    corner, value = worst_corner({corner: results[corner]["codes"][1]["split"] for corner in corners})
+    print(f"largest split at code 1: {value * 1e3:.1f} mV at {corner}")
+    corner, value = worst_corner({corner: results[corner]["codes"][1]["split"] for corner in corners},
+                                 larger_is_worse=False)
+    print(f"smallest split at code 1: {value * 1e3:.1f} mV at {corner}")
+
+
+def mim_in(text, name):
+    """Capacitance (F) of the kit mim capacitor of that instance name, from its w and l."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(lines) != 1:
+        raise NetlistError(f"{len(lines)} instances named {name}")
+    width = re.search(r"\bw=([0-9.eE+-]+)", lines[0])
+    length = re.search(r"\bl=([0-9.eE+-]+)", lines[0])
+    if "cap_mim" not in lines[0] or not width or not length:
+        raise NetlistError(f"not a mim capacitor with w and l: {lines[0]}")
+    return MIM_DENSITY * float(width.group(1)) * float(length.group(1))
 
 
 if __name__ == "__main__":

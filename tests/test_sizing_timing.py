@@ -34,15 +34,65 @@ def test_s_replica_missing_load_raises():
         timing.s_replica(1.8, 0.9, None, 20, 30e-15)
 
 
-def test_replica_count_meets_its_target():
-    # C_RBL = 20 fF + N x 1 fF, 0.6 V of swing, 80 fF bitline: 20 cells give 15 mV
-    count = timing.replica_count(1.8, 1.2, 20e-15, 1e-15, 80e-15, 0.015)
-    assert count == pytest.approx(20.0, rel=1e-9)
-    assert timing.s_replica(1.8, 1.2, 20e-15 + count * 1e-15, count, 80e-15) == pytest.approx(0.015, rel=1e-9)
+def test_read_load_known_answer():
+    # 30 uA for 200 ps is 6 fC; 60 mV needs 100 fF, of which the column holds 40 fF
+    assert timing.read_load(30e-6, 200e-12, 0.060, 40e-15) == pytest.approx(60e-15, rel=1e-9)
+    # twice the tail needs twice the read load
+    assert timing.read_load(30e-6, 400e-12, 0.060, 40e-15) == pytest.approx(160e-15, rel=1e-9)
 
 
-def test_replica_count_out_of_reach():
-    assert timing.replica_count(1.8, 0.9, 20e-15, 1e-15, 40e-15, 0.015) is None
+def test_read_load_is_zero_when_the_column_suffices():
+    assert timing.read_load(30e-6, 200e-12, 0.060, 150e-15) == 0.0
+
+
+@pytest.mark.parametrize("bad", [dict(current=-30e-6), dict(tail=0.0), dict(target=None), dict(column_load=float("nan"))])
+def test_read_load_refuses_a_bad_input(bad):
+    values = dict(current=30e-6, tail=200e-12, target=0.060, column_load=40e-15)
+    values.update(bad)
+    with pytest.raises(ValueError):
+        timing.read_load(**values)
+
+
+def test_swing_and_unit_capacitor_known_answer():
+    # one 40 fF unit adds 100 ps with 8 cells of 30 uA: 0.6 V of swing
+    assert timing.swing(100e-12, 8, 30e-6, 40e-15) == pytest.approx(0.6, rel=1e-9)
+    # 45 mV on a 150 fF read load over 8 cells at 0.6 V of swing needs 90 fF
+    assert timing.unit_capacitor(0.045, 8, 150e-15, 0.6) == pytest.approx(90e-15, rel=1e-9)
+
+
+def test_unit_capacitor_scales_with_step_and_swing():
+    base = timing.unit_capacitor(0.045, 8, 150e-15, 0.6)
+    assert timing.unit_capacitor(0.090, 8, 150e-15, 0.6) == pytest.approx(2 * base, rel=1e-9)
+    assert timing.unit_capacitor(0.045, 8, 150e-15, 1.2) == pytest.approx(base / 2, rel=1e-9)
+
+
+def test_unit_capacitor_refuses_a_missing_swing():
+    with pytest.raises(ValueError):
+        timing.unit_capacitor(0.045, 8, 150e-15, None)
+
+
+def test_mim_edge_known_answer():
+    # 50 fF at 2 fF/um^2 is 25 um^2, a 5 um square
+    assert timing.mim_edge(50e-15) == pytest.approx(5.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        timing.mim_edge(0.0)
+
+
+def test_mim_in_reads_the_committed_netlists():
+    # the read load's plates and the trim unit, each with its w and l
+    assert timing.mim_in(precharge.read_cell("read_load"), "XCDL0") > 50e-15
+    assert timing.mim_in(precharge.read_cell("replica_column"), "XT0_0") > 20e-15
+
+
+@pytest.mark.parametrize("text", [
+    "XCDL0 DL0 YDL0 sky130_fd_pr__cap_mim_m3_1 w=6.9\n",
+    "XCDL0 DL0 YDL0 sky130_fd_pr__nfet_01v8 w=6.9 l=6.9\n",
+    "XCDL0 DL0 YDL0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9\nXCDL0 DL0 Y sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n",
+    "",
+])
+def test_mim_in_refuses_a_garbled_capacitor(text):
+    with pytest.raises(precharge.NetlistError):
+        timing.mim_in(text, "XCDL0")
 
 
 def test_step_known_answer():
@@ -53,11 +103,6 @@ def test_step_known_answer():
 def test_step_negative_delay_raises():
     with pytest.raises(ValueError):
         timing.split_step(0.25e9, -100e-12)
-
-
-def test_stacks_nearest_target():
-    assert timing.stacks_for_step({1: 0.050, 2: 0.027, 3: 0.020}, 0.025) == 2
-    assert timing.stacks_for_step({3: 0.020, 2: 0.027, 1: 0.050}, 0.025) == 2
 
 
 # worst corner
@@ -134,39 +179,13 @@ def test_count_instances():
         timing.count_instances("X1 replica_cell\n", "replica_cell")
 
 
-# replica copy with its precharge off
+# replica column
 
-REPLICA = (".subckt replica_column START RWL DET VDD VSS\n"
-           "X1 RBL RWL VDD VSS replica_cell\n"
-           "XPRE RBL RBLB RWLD VDD precharge\n"
-           "Cwire_est_rbl RBL VSS 5f\n"
-           ".ends\n")
-
-
-def test_replica_open_ties_the_precharge_gate():
-    text = timing.replica_open(REPLICA)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt replica_column_open START RWL DET VDD VSS"
-    assert "XPRE RBL RBLB VDD VDD precharge" in lines
-    assert "RWLD" not in text
-    assert "X1 RBL RWL VDD VSS replica_cell" in lines
-    assert timing.count_instances(text, "replica_cell") == 1
-
-
-def test_replica_open_of_the_committed_netlist():
-    text = timing.replica_open()
-    assert text.startswith(".subckt replica_column_open START RWL DET VDD VSS")
-    gates = [line.split()[3] for line in text.splitlines() if line.split() and line.split()[-1] == "precharge"]
-    assert gates == ["VDD"]
-
-
-@pytest.mark.parametrize("garbled", [
-    REPLICA.replace("XPRE RBL RBLB RWLD VDD precharge\n", ""),
-    REPLICA.replace("XPRE RBL RBLB RWLD VDD precharge", "XPRE RBL RWLD VDD precharge"),
-    REPLICA.replace(".subckt replica_column ", ".subckt replica_row "),
-    REPLICA.replace(".subckt replica_column START RWL DET VDD VSS\n", ""),
-    "",
-])
-def test_replica_open_garbled_raises(garbled):
-    with pytest.raises(precharge.NetlistError):
-        timing.replica_open(garbled)
+def test_committed_replica_has_eight_cells_and_binary_trim():
+    text = precharge.read_cell("replica_column")
+    assert timing.count_instances(text, "replica_cell") == 8
+    units = [line.split()[0] for line in text.splitlines() if "cap_mim" in line]
+    # bit k switches 2^k equal units
+    assert sorted(units) == sorted(f"XT{bit}_{unit}" for bit in range(3) for unit in range(2 ** bit))
+    edges = {line.split()[-2] for line in text.splitlines() if "cap_mim" in line}
+    assert len(edges) == 1
