@@ -1,9 +1,9 @@
 .subckt read_load DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 WER VDD
 
 * data line capacitors
-* about 45 fF on each data line slows the read bitline to half its own slew, so the logic between the
-* tap and the wordline's fall adds half the split; each returns to VDD through a pmos that is off in a
-* write, so a write leaves it floating and never swings it
+* about 95 fF on each data line slows the read bitline to a third of its own slew, so the logic between the
+* replica trip and the wordline's fall adds about 55 mV at sf; each returns to VDD through a 3 um pmos that
+* is off in a write, so a write leaves it floating and never swings it
 XCDL0 DL0 YDL0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XSDL0 YDL0 WER VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCDL1 DL1 YDL1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

@@ -12,6 +12,7 @@ XWIP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 Cwire_est_rwl RWL VSS 3f
 
 * replica cells
+* eight cells, so RBL with no trim capacitor trips soon after the wordline rises at every corner
 X1 RBL RWL VDD VSS replica_cell
 X2 RBL RWL VDD VSS replica_cell
 X3 RBL RWL VDD VSS replica_cell
@@ -25,7 +26,8 @@ Cwire_est_rbl RBL VSS 1f
 * trim
 * each code adds the same charge to RBL, so each step is one more packet of replica cell current;
 * bit k grounds the bottom plates of 2^k unit capacitors through an nmos 2^k units wide, and while it is
-* off a pmos ties those plates to RBL, so they neither load RBL nor swing below ground
+* off a pmos ties those plates to RBL, so they neither load RBL nor swing below ground; a unit of about
+* 42 fF gives a 45 mV step at sf
 XT0_0 RBL XK0 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 XG0 XK0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH0 XK0 TRIM0 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,12 +44,14 @@ XH2 XK2 TRIM2 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * precharge
 * on while RWL is low, so it clamps RBL through most of the RWL rise and restores it as soon as the wordline
-* ends; DET then floats high until ACT falls, which holds the end of the access
+* ends; DET then floats high until ACT falls, which holds the end of the access; 2 um restores RBL with all
+* seven units inside the cycle at ss
 XPR RBL RWL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detector
 * DET is held low while ACT is low and pulled up once RBL has fallen a pmos threshold; with no pull-down to
-* fight in the access it trips at that level, and it stays up until ACT falls
+* fight in the access it trips at that level, and it stays up until ACT falls; the pmos is 2 um so DET rises in
+* about 40 ps at sf into the read and write gates
 XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN DET ACTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAN ACTN ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
