@@ -82,7 +82,11 @@ def untracked_shares(path, cycles, codes, period_ns, vdd, found):
 
 
 def main():
-    options = macro.arguments(__doc__).parse_args()
+    parser = macro.arguments(__doc__)
+    # a read at code 7 at ss outlasts a 5 ns cycle; the split does not depend on the period, since the access is
+    # self-timed, so the sweep runs slower than the macro bench
+    parser.set_defaults(tclk=7.0)
+    options = parser.parse_args()
     folder, header, netlist, vdd, seed = macro.setting(options, "trim_sweep")
     cycles, codes = accesses()
     wave_path = folder / "macro.data"
