@@ -17,8 +17,9 @@ from precharge import (BITLINE_WIRE_FF, NetlistError, cells, deck, edge, need, r
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# split that the logic from the replica trip to the wordline's fall may add at sf, the corner of the fastest cell
-UNTRACKED_TARGET = 0.060
+# split that the logic from the replica trip to the wordline's fall may add at sf, the corner of the fastest cell;
+# 50 mV centres the split at code 1 between fs and sf inside the 60 to 150 mV window
+UNTRACKED_TARGET = 0.050
 # trim step at the corner where it is largest (the detector's swing follows the pmos threshold, largest at sf)
 STEP_TARGET = 0.045
 # the cell must have flipped this long before a write's wordline falls at fs
