@@ -43,6 +43,7 @@ CELLS = {
     "sense_row": "sense row",
     "write_driver": "write drivers",
     "out_latch": "output latches",
+    "read_load": "data-line read load",
     "array": "array",
 }
 

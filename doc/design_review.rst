@@ -2,9 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, by working concrete cases through it at
-the worst corner with real loads. Each finding below names the case that failed, its severity, the
-change that answers it, and the test or run that covers it. A pending key (no colon) names work in
-``signoff/pending`` that is not built yet.
+the worst corner with real loads (R1 to R9, S1 and S2). The first cut of the whole macro was then
+measured on its own netlists, and the faults those runs showed are T1 to T6. The plan revised after
+them was reviewed once more by reading and arithmetic (U1 to U5). Each finding below names the case
+that failed, its severity, the change that answers it, and the test or run that covers it. A pending
+key (no colon) names work in ``signoff/pending`` that is not built yet.
 
 .. list-table::
    :header-rows: 1
