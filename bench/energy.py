@@ -26,6 +26,7 @@ ROWS = [
     "wordline drivers and wordlines",
     "precharge",
     "sense row",
+    "data-line read load",
     "write drivers",
     "output latches",
     "array",
