@@ -177,6 +177,9 @@ def simulate(folder, text, wave_path):
     """Runs the deck on one thread and returns ngspice's CPU time in seconds and its peak memory in MB."""
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # a waveform file left by an earlier run must not pass for this one's
+    wave_path.unlink(missing_ok=True)
+    (folder / "memory.txt").unlink(missing_ok=True)
     before = os.times()
     # ngspice runs under GNU time, so its own peak resident memory is read, not the largest child's so far
     result = subprocess.run(["/usr/bin/time", "-f", "peak_kb %M", "-o", "memory.txt", "ngspice", "-b", "run.sp"],

@@ -92,8 +92,6 @@ def main():
     wave_path = folder / "macro.data"
     extra = [TRIP] + sorted({wordline(word) for _, word, _ in cycles})
     text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step, extra)
-    # a waveform file left by an earlier run must not stand in for one that failed
-    wave_path.unlink(missing_ok=True)
     cpu, memory = macro.simulate(folder, text, wave_path)
     found = splits(wave_path, cycles, codes, options.tclk, vdd)
     settled = splits(wave_path, cycles, codes, options.tclk, vdd, "data")
