@@ -139,6 +139,8 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
 
 def standalone(corner, folder):
     """Header and leaf netlist for a run outside signoff, from the committed netlists."""
+    if corner not in kit.CORNERS:
+        sys.exit(f"unknown corner '{corner}'; the corners are {', '.join(kit.CORNERS)}")
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     netlist = folder / "cells.spice"

@@ -98,10 +98,12 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
      - Second review. At a corner with split(0) = 30 mV and a step of 20 mV, the model fails code 0
        and keeps code 2, but on silicon the amplifier resolves 30 mV, the search keeps code 1, and
        the part runs at 50 mV, below the 60 mV floor.
-     - The split at code 0 is budgeted at 45 to 70 mV at every corner, so that code 1 gives at
-       least 65 mV. The trim search must be built to that rule.
-     - The split at code 1 from the trim sweep, bounded at 60 to 150 mV by a row of the project's
-       own; the trim search is pending (``trim_search``).
+     - The budget follows U1. Split(1) lies inside 60 to 150 mV at every corner and a tracked step is
+       35 to 50 mV, so one step past the model's first pass still lies inside the limit. The search
+       keeps the first passing code plus one.
+     - The trim bench at every corner, whose split(1) is bounded at 60 to 150 mV by the project's
+       split_code1 row and whose smallest and largest step it prints. The trim search is pending
+       (``trim_search``).
    * - S2
      - serious
      - Second review. After a long idle the floating latch outputs leak to a rail. From VDD the first
@@ -110,3 +112,84 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
      - The amplifier is benched with both outputs started at VDD and at VSS, at every corner, and
        held to the offset and delay limits.
      - The sense-idle bench and its four rows at every corner, which still miss (``mid_rail_keeper``).
+   * - T1
+     - serious
+     - First cut, measured. The detector fired with the real wordline, before the bitline moved, so
+       the whole split came from the tap mux and the SAE driver, which scale with the corner 1.45
+       times while the slew scales 4.5 times. Split(0) ran from 75 to 242 mV.
+     - The replica bitline is discharged by replica cells from a wordline that rises no earlier than
+       the real one, the code selects a tap of a delay chain after its detector, and the selected
+       tap ends the wordline.
+     - The trim bench at every corner (all eight codes, bitline and data-line split, steps and the
+       untracked share), the split row of the macro bench and the split_code1 row.
+   * - T2
+     - serious
+     - First cut, measured. A read cost 7.75 pJ and a write 6.43 pJ at tt, and the wordline stayed
+       high past SAE, so twelve unselected bitlines fell about 1.5 V in every read.
+     - Loads shrunk block by block against the energy budget, no wordline copy, and the wordline
+       ended by the trim tap.
+     - ``make energy CORNER=tt`` (the block table in the README) and the energy row at tt.
+   * - T3
+     - serious
+     - First cut, measured. The latch outputs rested at 1.05 to 1.75 V at the rising SAE and drifted
+       over a clock stop, and from 0 V the latch did not resolve.
+     - A poly-resistor divider shared by the row, passed to the outputs while SAE is low, holds them
+       near VDD/2 between decisions.
+     - The sense-idle bench's four rows at every corner, the macro bench's rest level at each rising
+       SAE (the rest_error row at 200 MHz and the stretch run at 250 MHz), and the divider's noise
+       test.
+   * - T4
+     - moderate
+     - First cut, measured. The rising wordline lifted the floating bitlines to 2.04 V at tt through
+       the 2 um access gates.
+     - The access device is 1.2 um long, chosen from the wordline's charge, the kick and the slew.
+     - The macro bench's kick figure (the highest bitline level above VDD in each read).
+   * - T5
+     - moderate
+     - First cut, measured. The macro bench's initial condition named a node inside control that
+       does not exist, so only the complement of the access latch was set.
+     - The initial condition names the top-level node, and a bench fails on any warning of an
+       initial condition on a non-existent node.
+     - The macro bench's log check, with its unit test.
+   * - T6
+     - moderate
+     - First cut, measured. Each whole-macro run holds about 2.2 GB, and parallel corner runs were
+       killed for memory.
+     - Peak memory is recorded beside CPU time for every long run, and the device count is kept lean.
+     - The cost table in the README, from the macro and trim benches' own memory records.
+   * - U1
+     - serious
+     - Revised plan, by arithmetic. With split(0) held to 45 to 70 mV, no tracking could meet both sf
+       and fs with a two-gate tail.
+     - The budget is set on what the search needs: split(1) inside 60 to 150 mV, a tracked step of
+       35 to 50 mV, a spread of split(0) of at most 70 mV, and an untracked share at sf at most 50 mV
+       above fs. The cell was refixed from the write at fs first.
+     - The trim bench at every corner, the split_code1 row, and the snm bench with the write at fs
+       in the macro bench.
+   * - U2
+     - serious
+     - Revised plan, by arithmetic. The first cut's loads alone exceeded their budget lines.
+     - The loads shrink (leaner amplifier, smaller precharge, scaled replica, no wordline copy).
+     - ``make energy CORNER=tt`` and the energy row at tt.
+   * - U3
+     - serious
+     - Revised plan, by arithmetic. The rest error builds within one cycle, so it is switching
+       charge, not leakage.
+     - The header and the latch tail are off before the transmission gate equalizes, and the keeper
+       only holds the level.
+     - The macro bench's rest level at 200 MHz (the rest_error row) and at 250 MHz
+       (``make stretch``), and the sense_rest bench.
+   * - U4
+     - moderate
+     - Revised plan, by reading. A rest level near V_on could make the first delay term meaningless.
+     - The sign of V_rest - V_on is checked at every corner, and the first-delay-term function
+       refuses a rest level at or below V_on.
+     - The first-delay-term tests (the ff cases are listed misses, ``t1_ff_half_tail``) and the
+       sizing step of the amplifier.
+   * - U5
+     - serious
+     - Revised plan, by reading. The data line trailed the bitline by 85 mV at a 100 mV split at sf.
+     - The tap ends the wordline, the data lines settle onto the frozen bitlines, and only then does
+       SAE isolate them and fire.
+     - The data-line split printed by the macro and trim benches, and the dl_ratio row (at least 0.9
+       of the bitline split at every corner).

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the macro was built, with its cause and the fix, or
-the reason it is still open.
+Each entry is a failure met while the macro was built, with its cause and the fix, or the reason it
+is still open. The first group comes from the first cut, the second from its redesign for tracked
+timing, energy and the mid-rail rest.
 
 Bitcell read current
 --------------------
@@ -105,3 +106,90 @@ The draft macro took 33 minutes of CPU time for the 480 ns pattern with a larges
 A largest step of 100 ps cut a 42 ns slice from 3.5 to 2.5 s per nanosecond, and the KLU solver
 halved the CPU time again against ngspice's default sparse solver (trim-sweep run at tt: 203 s to
 100 s). At sf the default solver took 860 s for the same run. The bench uses both.
+
+Redesign
+========
+
+Column select on the critical edge
+----------------------------------
+With the column select raised on every access, its SEL lines joined the wordline's edge on the
+critical path and charged the write pass gates in every read. SEL is now raised only in writes, and
+the read path goes through the read mux alone.
+
+Wordline enable load
+--------------------
+WLEN drove 149 um of NAND3 gate in the first cut. Lighter wordline drivers took the load to about
+42 fF, and WLEN now rises one stage earlier, since the predecoder settles before it.
+
+Mirror-biased delay taps
+------------------------
+Tap stages starved by a PMOS mirror from a replica cell stack gave steps of 52 mV at tt, 76 mV at ss,
+52 mV at ff, 62 mV at sf and 51 mV at fs (trim sweep, schematic), against 35 to 50 mV. The diode
+drop of about 1.1 V at ss and -40 C left the mirror in triode, its bias took about 1 ns to settle,
+and the taps' reset upset it. The chain cost 0.18 pJ. A follower-boosted bias gave steps of 17 to
+42 mV. Both were replaced by a capacitor trim on the replica bitline, which the specification does
+not allow, so a tap chain is still needed.
+
+Floating trim plates
+--------------------
+Trim capacitors whose bottom plates floated while their switch was off were still dragged by the
+replica bitline, and their plates swung below ground as it fell. While a unit is off, a PMOS now ties
+its plates to RBL, so it neither loads RBL nor swings below ground.
+
+Slow replica restore at ss
+--------------------------
+The replica bitline's own precharge did not restore it within the cycle at ss, and the next
+detector trip came early. The replica precharge was widened.
+
+Slow static detector
+--------------------
+A static detector with a series PMOS tripped late and moved its trip level with the corner. DET is
+now held low while ACT is low and pulled up by one PMOS once RBL has fallen a threshold, with no
+pull-down to fight during the access.
+
+Stale waveforms
+---------------
+A bench that failed to simulate left the previous run's waveform file in place, and the measures
+read it as if it were new. Every bench that simulates through the macro runner now deletes the
+waveform file and its memory record before each run.
+
+Release devices pumped the outputs
+----------------------------------
+The two release devices that stop the winning latch side being pulled down pumped charge onto both
+outputs in every decision, and the rest level climbed read after read. They were removed.
+
+Equalizing before the header is off
+-----------------------------------
+The transmission gate began to equalize two gate delays before the header turned off, so the
+header's current flowed into the shorted outputs and set their level near 1.1 V. The enables are
+ordered so that the header and the latch tail are off before the gate equalizes.
+
+Latch tail charge
+-----------------
+The latch tail node LT takes its charge from the outputs at each decision, which pulled the rest level
+away from mid-rail. A MOS capacitor on LT centres the shared level.
+
+Latch firing with the preamplifier
+----------------------------------
+With the latch tail on SAE, so that it is off at once when SAE falls, the latch fires with the
+preamplifier, and its mismatch is divided only by the gain the pair has built. A 3/0.5 pair decided
+in 218 ps after an idle but gave 10.4 mV of offset sigma. The pair is now 10/0.5, which gives 4.6 to
+5.3 mV (offset bench, 30 samples, schematic) and a slower first decision after an idle.
+
+Common-source creep
+-------------------
+Over a long idle the preamplifier's common source node creeps up, and the first decision after it
+is slower (idle delay 314 to 494 ps at tt, ss and fs against 250 ps, schematic). The clocked tail
+was made as wide as the pair so that the node falls fast. The delay row stays open.
+
+Held charge did not hold
+------------------------
+A small held-charge node on the tail lost its charge before the preamplifier's gain was spent. A MOS
+capacitor was added on it, so FN and FP fall about 1 V before the charge runs out.
+
+Layout parasitics of the drawn row
+----------------------------------
+The first drawn row, with its nets channel-routed, had more than 40 mV of systematic offset on the
+extracted netlist. A mirror-symmetric two-by-two common-centroid pair brought it to 9.5 mV at tt,
+against 8 mV, and a later decision gave no better. The row's wiring adds about 1.2 pF, which also
+raises the row's energy (1.97 pJ extracted against 0.72 pJ on the schematic).

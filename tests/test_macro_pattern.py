@@ -1,3 +1,4 @@
+import pytest
 import sys
 from pathlib import Path
 
@@ -43,3 +44,9 @@ def test_trim_sweep_reads_each_code_once():
     cycles, codes = trim_sweep.accesses()
     reads = [code for (write, _, _), code in zip(cycles, codes) if not write]
     assert reads == list(range(8))
+
+
+def test_unknown_corner_stops(tmp_path):
+    with pytest.raises(SystemExit, match="unknown corner 'nokit'"):
+        macro.standalone("nokit", tmp_path)
+    assert not (tmp_path / "header.spice").exists()
