@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the sense row: four amplifiers with their 4:1 column muxes and the shared keeper divider."""
+"""Draws the sense row: four sense amplifiers with their column muxes and the shared keeper divider."""
 
 import argparse
 from pathlib import Path
@@ -8,12 +8,33 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# mux sizes, as in netlist/col_mux.sp
+# mux sizes, width and length, as in netlist/col_mux.sp
 MUX_READ = (2.0, 0.15)
 MUX_ISOLATION = (2.0, 0.15)
 MUX_WRITE = (1.0, 0.15)
 MUX_PRECHARGE = (0.84, 0.15)
 MUX_EQUALIZE = (0.42, 0.15)
+
+# amplifier sizes of one finger, as in netlist/sense_amp.sp (the pair, tails and hold fingers share one width)
+PAIR_FINGER = (4.0, 0.25)
+TAIL_FINGER = (4.0, 0.15)
+HOLD_FINGER = (4.0, 0.25)
+HOLD_RESET = (0.5, 0.15)
+LATCH_INPUT = (1.0, 0.3)
+LATCH_CROSS = (0.7, 0.25)
+LATCH_TAIL = (0.75, 0.15)
+LATCH_CAPACITOR = (0.42, 0.25)
+GATE_NMOS = (2.0, 0.15)
+GATE_PMOS = (0.42, 0.15)
+KEEPER = (0.42, 0.15)
+LATCH_PMOS = (2.0, 0.15)
+HEADER = (2.5, 0.15)
+HEADER_RESET = (0.42, 0.15)
+RESET = (1.0, 0.15)
+RESET_SWITCH = (2.0, 0.15)
+INVERTER = (0.42, 0.15)
+NOR_NMOS = (0.42, 0.15)
+NOR_PMOS = (0.84, 0.15)
 
 # divider, as in netlist/sense_row.sp: eight segments each side of vmid
 DIVIDER_SEGMENTS = 16
@@ -29,10 +50,10 @@ LAYER = {
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 SLICE = 24.0          # four columns of 6 um
-SLOT = 0.40           # pin pitch of the device rows
-SLOTS = 60            # per slice
-TRACK = 0.48          # channel track pitch
-UNIT_W = 2.5          # widest single diffusion
+GRID = 0.4            # contact and gate pitch
+TRACK = 0.48          # met1 track pitch
+BITS = 4
+PAIRED = {"FN": "FP", "FP": "FN", "OUTP": "OUTN", "OUTN": "OUTP", "DL": "DLB", "DLB": "DL"}
 
 
 def snap(value):
@@ -71,524 +92,541 @@ class Drawing:
         self.box("met1", x, y, 0.26, 0.32)
 
 
-# device units: (name, kind, width, length, source, gate, drain); dummies are tied to the rail
-def amplifier_units(net):
-    n, p = "n", "p"
-
-    def split(name, kind, width, length, source, gate, drain, parts):
-        return [(f"{name}{chr(97 + k)}", kind, width / parts, length, source, gate, drain) for k in range(parts)]
-
-    pair_left = split("M3", n, 10, 0.5, net("CS"), net("DL"), net("FN"), 4)
-    pair_right = split("M4", n, 10, 0.5, net("CS"), net("DLB"), net("FP"), 4)
-    clocked = split("M5", n, 10, 0.15, net("TAIL"), net("SAE"), net("CS"), 4)
-    third = split("M6", n, 10, 0.15, net("HOLD"), net("VDD"), net("TAIL"), 4)
-    dummy = ("dummy", n, UNIT_W, 0.5, net("VSS"), net("VSS"), net("VSS"))
-    units = {
-        "M3": pair_left, "M4": pair_right, "M5": clocked, "M6": third, "dummy": dummy,
-        "M7": [("M7", n, 0.42, 0.15, net("VSS"), net("SAEB"), net("HOLD"))],
-        "M8": split("M8", n, 5, 0.5, net("HOLD"), net("VDD"), net("HOLD"), 2),
-        "M9": [("M9", n, 2, 0.3, net("LT"), net("FP"), net("OUTN"))],
-        "M10": [("M10", n, 2, 0.3, net("LT"), net("FN"), net("OUTP"))],
-        "M11": [("M11", n, 0.7, 0.25, net("LT"), net("OUTP"), net("OUTN"))],
-        "M12": [("M12", n, 0.7, 0.25, net("LT"), net("OUTN"), net("OUTP"))],
-        "M13": split("M13", n, 1.5, 0.15, net("VSS"), net("SAE"), net("LT"), 2),
-        "M20": [("M20", n, 0.58, 0.5, net("LT"), net("VDD"), net("LT"))],
-        "M14N": split("M14N", n, 3, 0.15, net("OUTN"), net("EQ"), net("OUTP"), 2),
-        "M31": [("M31", n, 0.42, 0.15, net("VMID"), net("EQ"), net("OUTP"))],
-        "M33": [("M33", n, 0.42, 0.15, net("VMID"), net("EQ"), net("OUTN"))],
-        "M22": [("M22", n, 0.42, 0.15, net("VSS"), net("SAEB"), net("LEN"))],
-        "M27": [("M27", n, 0.42, 0.15, net("VSS"), net("SAE"), net("EQ"))],
-        "M28": [("M28", n, 0.42, 0.15, net("VSS"), net("LEN"), net("EQ"))],
-        "M1": [("M1", p, 0.42, 0.15, net("RV"), net("SAE"), net("FN"))],
-        "M2": [("M2", p, 0.42, 0.15, net("RV"), net("SAE"), net("FP"))],
-        "M0": [("M0", p, 0.84, 0.15, net("VDD"), net("LEN"), net("RV"))],
-        "M15": split("M15", p, 3, 0.2, net("HD"), net("OUTP"), net("OUTN"), 2),
-        "M16": split("M16", p, 3, 0.2, net("HD"), net("OUTN"), net("OUTP"), 2),
-        "M17": split("M17", p, 4, 0.15, net("VDD"), net("SAEB"), net("HD"), 2),
-        "M14P": split("M14P", p, 3, 0.15, net("OUTN"), net("LEN"), net("OUTP"), 2),
-        "M32": [("M32", p, 0.42, 0.15, net("VMID"), net("LEN"), net("OUTP"))],
-        "M34": [("M34", p, 0.42, 0.15, net("VMID"), net("LEN"), net("OUTN"))],
-        "M21": [("M21", p, 0.42, 0.15, net("VDD"), net("SAEB"), net("LEN"))],
-        "M25": [("M25", p, 0.84, 0.15, net("VDD"), net("SAE"), net("EQM"))],
-        "M26": [("M26", p, 0.84, 0.15, net("EQM"), net("LEN"), net("EQ"))],
-    }
-    return units
-
-
-def mux_units(net, bit):
-    n, p = "n", "p"
-    units = {}
-    for column in range(4):
-        bitline, complement = f"BL{4 * bit + column}", f"BLB{4 * bit + column}"
-        units[f"R{column}"] = [(f"R{column}", p, *MUX_READ, bitline, f"SELB{column}", net("RD"))]
-        units[f"RB{column}"] = [(f"RB{column}", p, *MUX_READ, complement, f"SELB{column}", net("RDB"))]
-        units[f"W{column}"] = [(f"W{column}", n, *MUX_WRITE, bitline, f"SEL{column}", net("DL"))]
-        units[f"WB{column}"] = [(f"WB{column}", n, *MUX_WRITE, complement, f"SEL{column}", net("DLB"))]
-    units["I"] = [("I", p, *MUX_ISOLATION, net("RD"), net("SAE"), net("DL"))]
-    units["IB"] = [("IB", p, *MUX_ISOLATION, net("RDB"), net("SAE"), net("DLB"))]
-    units["P"] = [("P", p, *MUX_PRECHARGE, net("VDD"), net("PREB"), net("DL"))]
-    units["PB"] = [("PB", p, *MUX_PRECHARGE, net("VDD"), net("PREB"), net("DLB"))]
-    units["E"] = [("E", p, *MUX_EQUALIZE, net("DL"), net("PREB"), net("DLB"))]
-    return units
-
-
-def band_rows(bit):
-    """Placement of one slice, band by band, as mirror pairs from the slice edges inwards and one centre unit.
-
-    The right unit of a pair is the mirror image of the left one: its nets are the complements (fn and fp,
-    outp and outn, dl and dlb), so both sides of the amplifier see the same wiring. The input pair is
-    common-centroid over bands 2 and 3 (m3 on the diagonal from band 2 left to band 3 right), its tails sit
-    symmetrically in both bands, and dummies close both ends."""
-    shared = {"VDD", "VSS", "SAE", "SAEB", "VMID", "PREB"} | {f"SEL{c}" for c in range(4)} | {f"SELB{c}" for c in range(4)}
-
-    def net(name):
-        return name if name in shared else f"{name}{bit}"
-
-    amp = amplifier_units(net)
-    mux = mux_units(net, bit)
-    d = amp["dummy"]
-    m3, m4, m5, m6 = amp["M3"], amp["M4"], amp["M5"], amp["M6"]
-    one = {key: units[0] for key, units in {**amp, **mux}.items() if isinstance(units, list) and len(units) == 1}
-    rows = [
-        ("n", [(one["M9"], one["M10"]), (one["M11"], one["M12"]), tuple(amp["M13"]), tuple(amp["M14N"]),
-               (one["M31"], one["M33"]), (one["M27"], one["M28"])], one["M22"]),
-        ("p", [tuple(amp["M15"][:1] + amp["M16"][:1]), tuple(amp["M15"][1:] + amp["M16"][1:]), tuple(amp["M17"]),
-               tuple(amp["M14P"]), (one["M32"], one["M34"]), (one["M1"], one["M2"]), (one["M0"], one["M21"])], None),
-        ("n", [tuple(amp["M8"]), (d, d), (m5[0], m5[1]), (m6[0], m6[1]), (m3[0], m4[0]), (m3[1], m4[1])], one["M7"]),
-        ("n", [(d, d), (m6[2], m6[3]), (m5[2], m5[3]), (m4[2], m3[2]), (m4[3], m3[3])], one["M20"]),
-        ("p", [(one["R0"], one["RB0"]), (one["R1"], one["RB1"]), (one["R2"], one["RB2"]), (one["R3"], one["RB3"]),
-               (one["I"], one["IB"]), (one["P"], one["PB"]), (one["M25"], one["M26"])], one["E"]),
-        ("n", [(one["W0"], one["WB0"]), (one["W1"], one["WB1"]), (one["W2"], one["WB2"]), (one["W3"], one["WB3"])],
-         None),
-    ]
-    return rows
-
-
-def slots_for(length):
-    # source to gate pin distance, in slots, so the contact clears the gate by the licon rule
-    return 1 if length / 2 + 0.085 + 0.06 <= SLOT else 2
-
-
 class Row:
-    """One band: tap strip, device row with pins up, and a channel of met1 tracks above it."""
+    """One row of devices of one kind: diffusion islands on the contact grid, their poly pads and pins.
 
-    def __init__(self, kind, base, units_by_slice):
-        self.kind = kind
-        self.track_of = {}
-        self.height_top = base
-        self.base = base
-        self.tap_y = base + 0.6
-        self.diff_y = self.tap_y + 0.205 + 0.5
-        widths = [unit[2] for pairs, centre in units_by_slice for pair in pairs for unit in pair]
-        self.top = self.diff_y + max(widths)
-        self.poly_pad_y = self.top + 0.32
-        self.sd_pin_y = self.poly_pad_y
-        self.gate_pin_y = self.sd_pin_y + 0.5
-        self.channel_y = self.gate_pin_y + 0.6
-        self.pins = []       # (x, slot index, net, pin y)
-        self.devices = []
-        for index, (pairs, centre) in enumerate(units_by_slice):
-            placed = []
-            for k, (left_unit, right_unit) in enumerate(pairs):
-                placed.append((left_unit, 4 * k, False))
-                placed.append((right_unit, SLOTS - 4 - 4 * k, True))
-            if centre is not None:
-                placed.append((centre, 28, False))
-            if len(pairs) > 7:
-                raise ValueError(f"band at {base:.2f} holds more than seven pairs")
-            for unit, slot, mirrored in placed:
-                if slots_for(unit[3]) != 1:
-                    raise ValueError(f"{unit[0]} is too long for one slot")
-                name, kind, width, length, source, gate, drain = unit
-                if mirrored:
-                    source, drain = drain, source
-                xs = index * SLICE + 0.2 + slot * SLOT
-                self.devices.append(((name, kind, width, length, source, gate, drain), xs, xs + SLOT, xs + 2 * SLOT))
-                for offset, pin_net, y in ((0, source, self.sd_pin_y), (1, gate, self.gate_pin_y),
-                                           (2, drain, self.sd_pin_y)):
-                    if y == self.sd_pin_y and pin_net == self.rail():
-                        continue
-                    self.pins.append((xs + offset * SLOT, index * SLOTS + slot + offset, pin_net, y))
+    Each island is (first column, width, [net, (gate, length), net, ...]) with nets on the even columns
+    and gates on the odd ones; a gate given as (gate, length, width) narrows its own finger. Source and
+    drain pins face sd_side and gate pins gate_side (+1 up, -1 down). A diffusion on the rail reaches the
+    tap strip in local interconnect. jogs moves a pin one column aside, {column: new column}."""
 
-    def rail(self):
-        return "VSS" if self.kind == "n" else "VDD"
+    def __init__(self, drawing, kind, x0, y_edge, islands, sd_side, gate_side, tap_y, rail, jogs=None,
+                 local=()):
+        self.d, self.kind, self.x0, self.rail = drawing, kind, x0, rail
+        self.islands, self.sd_side, self.gate_side, self.tap_y = islands, sd_side, gate_side, tap_y
+        self.jogs, self.local = jogs or {}, set(local)
+        widest = tallest(islands)
+        # islands line up on the edge away from the pins, so every pad row clears every island
+        if sd_side < 0 and gate_side < 0:
+            self.bottom, self.top = y_edge - widest, y_edge
+        else:
+            self.bottom, self.top = y_edge, y_edge + widest
+        self.pins = []
+
+    def column_x(self, column):
+        return self.x0 + GRID * column
+
+    def finger_bottom(self, width):
+        if self.sd_side < 0 and self.gate_side < 0:
+            return self.top - width
+        return self.bottom
+
+    def draw(self):
+        d = self.d
+        gate_pad = self.top + 0.32 if self.gate_side > 0 else self.bottom - 0.32
+        sd_pin = self.top + 0.32 if self.sd_side > 0 else self.bottom - 0.32
+        if self.sd_side == self.gate_side:
+            gate_pin = gate_pad + 0.5 * self.gate_side
+        else:
+            gate_pin = gate_pad + 0.35 * self.gate_side
+        self.gate_pin_y, self.sd_pin_y = gate_pin, sd_pin
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        first = min(start for start, width, columns in self.islands)
+        last = max(start + len(columns) - 1 for start, width, columns in self.islands)
+        x_left, x_right = self.column_x(first) - 0.145, self.column_x(last) + 0.145
+        d.rect(implant, x_left - 0.125, self.bottom - 0.125, x_right + 0.125, self.top + 0.125)
+        d.rect("npc", x_left, gate_pad - 0.19, x_right, gate_pad + 0.19)
+        for start, width, columns in self.islands:
+            widths = [item[2] if isinstance(item, tuple) and len(item) > 2 else width
+                      for item in columns]
+            for index, item in enumerate(columns):
+                x = self.column_x(start + index)
+                if isinstance(item, tuple):
+                    finger = widths[index]
+                    y0 = self.finger_bottom(finger)
+                    y1 = y0 + finger
+                    d.rect("diff", x - 0.545, y0, x + 0.545, y1)
+                    gate, length = item[0], item[1]
+                    if self.gate_side > 0:
+                        d.rect("poly", x - length / 2, y0 - 0.15, x + length / 2, gate_pad)
+                    else:
+                        d.rect("poly", x - length / 2, gate_pad, x + length / 2, y1 + 0.15)
+                    d.box("poly", x, gate_pad, 0.27, 0.33)
+                    d.box("licon", x, gate_pad, 0.17, 0.17)
+                    d.rect("li", x - 0.085, min(gate_pad, gate_pin) - 0.165, x + 0.085,
+                           max(gate_pad, gate_pin) + 0.165)
+                    d.mcon(x, gate_pin)
+                    self.pins.append((x, gate_pin, gate, self.gate_side))
+                    continue
+                net = item
+                beside = [widths[k] for k in (index - 1, index + 1) if 0 <= k < len(columns)]
+                height = max(beside)
+                y0 = self.finger_bottom(height)
+                count = max(1, int((height - 0.12 - 0.17) / 0.34) + 1)
+                span = (count - 1) * 0.34
+                centre = y0 + height / 2
+                for k in range(count):
+                    d.box("licon", x, centre - span / 2 + k * 0.34, 0.17, 0.17)
+                lowest, highest = centre - span / 2 - 0.165, centre + span / 2 + 0.165
+                if net == self.rail:
+                    d.rect("li", x - 0.085, min(lowest, self.tap_y), x + 0.085, max(highest, self.tap_y))
+                    continue
+                if net in self.local:
+                    d.rect("li", x - 0.085, lowest, x + 0.085, highest)
+                    continue
+                d.rect("li", x - 0.085, min(lowest, sd_pin - 0.165), x + 0.085, max(highest, sd_pin + 0.165))
+                d.mcon(x, sd_pin)
+                column = start + index
+                if column in self.jogs:
+                    x_to = self.column_x(self.jogs[column])
+                    d.rect("met1", min(x, x_to) - 0.13, sd_pin - 0.16, max(x, x_to) + 0.13, sd_pin + 0.16)
+                    x = x_to
+                self.pins.append((x, sd_pin, net, self.sd_side))
+        return self.pins
 
 
-def slice_of(x):
-    return int(x // SLICE)
+def tallest(islands):
+    """Widest finger of a list of islands, narrowed fingers included."""
+    return max(max([width] + [item[2] for item in columns if isinstance(item, tuple) and len(item) > 2])
+               for start, width, columns in islands)
+
+
+def tap_strip(d, kind, x0, x1, y, rail_x0, rail_x1):
+    """Substrate or well tie along a row, with its first-metal rail."""
+    implant = "psdm" if kind == "n" else "nsdm"
+    d.rect("tap", x0, y - 0.205, x1, y + 0.205)
+    d.rect(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    d.rect("li", x0, y - 0.125, x1, y + 0.125)
+    x = x0 + 0.3
+    while x < x1 - 0.3:
+        d.box("licon", x, y, 0.17, 0.17)
+        d.box("mcon", x, y, 0.17, 0.17)
+        x += 0.5
+    d.rect("met1", rail_x0, y - 0.17, rail_x1, y + 0.17)
+
+
+class Channel:
+    """First-metal tracks between rows; each pin reaches its net's track by a second-metal stub.
+
+    A net named on two levels gets two tracks, and its stubs run through both, so that a pair of twins
+    can have the same neighbours on either side."""
+
+    def __init__(self, drawing, y0, order):
+        self.d = drawing
+        self.levels = {}
+        for level, names in enumerate(order):
+            for net in names.split("/"):
+                self.levels.setdefault(net, []).append(y0 + TRACK * level)
+        self.y = {net: levels[0] for net, levels in self.levels.items()}
+        self.top = y0 + TRACK * (len(order) - 1)
+        self.bottom = y0
+        self.stubs = []      # (x, y_low, y_high, net)
+        self.spans = {}      # (net, slice) -> (x_low, x_high)
+        self.points = {}     # (net, slice) -> [(x, landed)]
+
+    def reach(self, net, x, landed=False):
+        key = (net, int(x // SLICE))
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
+        self.points.setdefault(key, []).append((x, landed))
+
+    def pieces(self, key):
+        """A slice's track of one net, split at gaps over 4 um when each piece has a landing of its own."""
+        points = sorted(self.points[key])
+        groups = [[points[0]]]
+        for point in points[1:]:
+            if point[0] - groups[-1][-1][0] > 4.0:
+                groups.append([point])
+            else:
+                groups[-1].append(point)
+        if len(groups) > 1 and all(any(landed for x, landed in group) for group in groups):
+            return [(group[0][0], group[-1][0]) for group in groups]
+        return [self.spans[key]]
+
+    def connect(self, pins):
+        for x, y, net, side in pins:
+            if net not in self.levels:
+                raise KeyError(f"no track for {net} in the channel at {self.bottom:.2f}")
+            levels = self.levels[net]
+            target = min(levels) if side < 0 else max(levels)
+            if (target - y) * side < 0:
+                raise ValueError(f"the {net} pin at {x:.2f} faces away from its track")
+            low, high = min(y, target), max(y, target)
+            self.d.rect("met2", x - 0.07, low, x + 0.07, high)
+            self.d.via1(x, y)
+            for level in levels:
+                self.d.via1(x, level)
+            self.stubs.append((x, low, high, net))
+            self.reach(net, x)
+
+    def land(self, net, x):
+        """A third-metal link lands on the track here, bridged to a stub of its own net beside it."""
+        level = self.y[net]
+        for sx, low, high, other in self.stubs:
+            dx = abs(sx - x)
+            if dx < 0.2:
+                if other != net and low - 0.3 < level < high + 0.3:
+                    raise ValueError(f"the {net} landing at {x:.2f} meets the {other} stub")
+            elif dx < 0.45:
+                for end in (low, high):
+                    if abs(end - level) < 0.45:
+                        if other != net:
+                            raise ValueError(f"the {net} landing at {x:.2f} meets the {other} stub pad")
+                        self.d.rect("met2", min(sx, x) - 0.13, level - 0.14, max(sx, x) + 0.13, level + 0.14)
+        self.d.via1(x, level)
+        self.d.via2(x, level)
+        self.reach(net, x, landed=True)
+
+    def draw(self, extent=None):
+        """Tracks span their pins within each slice; a net given an extent runs as one row-long track."""
+        extent = extent or {}
+        spans = []
+        for net in {net for net, piece in self.spans if net in extent}:
+            low, high = extent[net]
+            for (other, piece), (a, b) in self.spans.items():
+                if other == net:
+                    low, high = min(low, a), max(high, b)
+            spans.append((net, low, high))
+        for key in self.spans:
+            if key[0] not in extent:
+                spans += [(key[0], low, high) for low, high in self.pieces(key)]
+        for net, low, high in spans:
+            for level in self.levels[net]:
+                self.d.rect("met1", low - 0.2, level - 0.13, high + 0.2, level + 0.13)
+
+    def nets(self):
+        return {net for net, piece in self.spans}
+
+
+def latch_rows():
+    """Islands of the latch band (nmos) and the latch header band (pmos), facing one shared channel.
+
+    Columns run 0 to 60 across the slice, so column k and 60 - k are mirror images. Paired islands are
+    drawn on the left and mirrored; the cross-coupled pair with the latch capacitor between its halves
+    and the preamplifier reset sit on column 30."""
+    n_paired = [
+        (16, LATCH_TAIL[0], ["VSS", ("SAE", LATCH_TAIL[1]), "LT"]),
+        (20, LATCH_INPUT[0], ["LT", ("FN", LATCH_INPUT[1]), "OUTP", ("FN", LATCH_INPUT[1]), "LT"]),
+    ]
+    capacitor = ("VDD", LATCH_CAPACITOR[1], LATCH_CAPACITOR[0])
+    n_single = [(4, HEADER_RESET[0], ["VSS", ("EQ", HEADER_RESET[1]), "HD"]),
+                (26, LATCH_CROSS[0], ["OUTP", ("OUTN", LATCH_CROSS[1]), "LT", capacitor, "LT", capacitor, "LT",
+                                      ("OUTP", LATCH_CROSS[1]), "OUTN"])]
+    p_paired = [
+        (18, LATCH_PMOS[0], ["VDD", ("SAEB", HEADER[1], HEADER[0]), "HD", ("OUTN", LATCH_PMOS[1]), "OUTP",
+                             ("OUTN", LATCH_PMOS[1]), "HD"]),
+    ]
+    p_single = [(28, RESET[0], ["FN", ("SAE", RESET[1]), "RV", ("SAE", RESET[1]), "FP"])]
+    return n_paired + mirror(n_paired) + n_single, p_paired + mirror(p_paired) + p_single
+
+
+def equalizer_rows():
+    """The transmission gate with the keeper switches on either side, and the enables beside them."""
+    n = [
+        (21, INVERTER[0], ["VSS", ("SAEB", INVERTER[1]), "LEN"]),
+        (27, KEEPER[0], ["VMID", ("EQ", KEEPER[1]), "OUTP", ("EQ", GATE_NMOS[1], GATE_NMOS[0]), "OUTN",
+                         ("EQ", KEEPER[1]), "VMID"]),
+        (36, NOR_NMOS[0], ["EQ", ("SAE", NOR_NMOS[1]), "VSS", ("LEN", NOR_NMOS[1]), "EQ"]),
+    ]
+    p = [
+        (17, RESET_SWITCH[0], ["VDD", ("LEN", RESET_SWITCH[1]), "RV"]),
+        (21, INVERTER[0], ["VDD", ("SAEB", INVERTER[1]), "LEN"]),
+        (27, KEEPER[0], ["VMID", ("LEN", KEEPER[1]), "OUTP", ("LEN", GATE_PMOS[1], GATE_PMOS[0]), "OUTN",
+                         ("LEN", KEEPER[1]), "VMID"]),
+        (36, NOR_PMOS[0], ["VDD", ("SAE", NOR_PMOS[1]), "EQM", ("LEN", NOR_PMOS[1]), "EQ"]),
+    ]
+    return n, p
+
+
+def mirror(islands):
+    """Mirror images about column 30, with the paired nets swapped."""
+    result = []
+    for start, width, columns in islands:
+        swapped = []
+        for item in reversed(columns):
+            if isinstance(item, tuple):
+                swapped.append((PAIRED.get(item[0], item[0]),) + tuple(item[1:]))
+            else:
+                swapped.append(PAIRED.get(item, item))
+        result.append((60 - (start + len(columns) - 1), width, swapped))
+    return result
+
+
+def preamp_rows():
+    """The input pair with its tails and hold fingers: two rows of one diffusion each, gates outside.
+
+    Row one carries the units a a b b and row two b b a a, so the pair is common-centroid about the slice
+    centre and both tails and the hold capacitor sit symmetrically about it. The hold fingers close each
+    row as its dummies; the hold reset islands stand beside them."""
+    a, b = ("DL", PAIR_FINGER[1]), ("DLB", PAIR_FINGER[1])
+    tail, third = ("SAE", TAIL_FINGER[1]), ("VDD", TAIL_FINGER[1])
+    hold = ("VDD", HOLD_FINGER[1])
+
+    def row(first, second, left, right):
+        return [(20, PAIR_FINGER[0], ["HOLD", hold, "HOLD", third, "TAIL", tail, "CS", first, left, first, "CS",
+                                      second, right, second, "CS", tail, "TAIL", third, "HOLD", hold, "HOLD"]),
+                (16, HOLD_RESET[0], ["VSS", ("SAEB", HOLD_RESET[1]), "HOLD"]),
+                (42, HOLD_RESET[0], ["HOLD", ("SAEB", HOLD_RESET[1]), "VSS"])]
+    return row(a, b, "FN", "FP"), row(b, a, "FP", "FN")
+
+
+def mux_rows(bit):
+    """Read and write legs under their bitlines, and the isolation, precharge and equalize devices."""
+    read, write, isolation = [], [], []
+    for column in range(4):
+        line, complement = f"BL{4 * bit + column}", f"BLB{4 * bit + column}"
+        base = 15 * column
+        read.append((base + 3, MUX_READ[0], ["RD", (f"SELB{column}", MUX_READ[1]), line]))
+        read.append((base + 10, MUX_READ[0], [complement, (f"SELB{column}", MUX_READ[1]), "RDB"]))
+        write.append((base + 3, MUX_WRITE[0], ["DL", (f"SEL{column}", MUX_WRITE[1]), line]))
+        write.append((base + 10, MUX_WRITE[0], [complement, (f"SEL{column}", MUX_WRITE[1]), "DLB"]))
+    isolation = [
+        (21, MUX_PRECHARGE[0], ["VDD", ("PREB", MUX_PRECHARGE[1]), "DL"]),
+        (25, MUX_ISOLATION[0], ["RD", ("SAE", MUX_ISOLATION[1]), "DL"]),
+        (29, MUX_EQUALIZE[0], ["DL", ("PREB", MUX_EQUALIZE[1]), "DLB"]),
+        (33, MUX_ISOLATION[0], ["DLB", ("SAE", MUX_ISOLATION[1]), "RDB"]),
+        (37, MUX_PRECHARGE[0], ["DLB", ("PREB", MUX_PRECHARGE[1]), "VDD"]),
+    ]
+    return read, write, isolation
+
+
+SHARED = {"VDD", "VSS", "SAE", "SAEB", "VMID", "PREB"} | {f"SEL{c}" for c in range(4)} | \
+    {f"SELB{c}" for c in range(4)}
+
+
+def placed(islands, bit):
+    """Islands of one slice moved to its place in the row, with its own nets named by bit."""
+    def name(net):
+        if net in SHARED or net.startswith("BL"):
+            return net
+        return f"{net}{bit}"
+    result = []
+    for start, width, columns in islands:
+        renamed = [(name(item[0]),) + tuple(item[1:]) if isinstance(item, tuple) else name(item)
+                   for item in columns]
+        result.append((60 * bit + start, width, renamed))
+    return result
+
+
+# third-metal links of each slice: column, and the channels that they land in
+LINKS = {
+    "EQ": (2, ["equalizer", "shared"]),
+    "RV": (10, ["equalizer", "shared"]),
+    "DL": (13, ["mux", "preamp_high", "preamp_low"]),
+    "FN": (16, ["shared", "preamp_middle"]),
+    "SAEB": (18, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "OUTP": (25, ["equalizer", "shared"]),
+    "RD": (24, ["mux", "preamp_high"]),
+    "SAE": (30, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "OUTN": (35, ["equalizer", "shared"]),
+    "RDB": (36, ["mux", "preamp_high"]),
+    "SAEB ": (42, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "FP": (44, ["shared", "preamp_middle"]),
+    "DLB": (47, ["mux", "preamp_high", "preamp_low"]),
+}
+BOTTOM_PORTS = ("DL", "DLB", "OUTP", "OUTN")
+VMID_COLUMN = 0
 
 
 def build(name="sense_row"):
-    drawing = Drawing(name)
-    width = 4 * SLICE
-    left, right = -4.0, width + 0.6
+    d = Drawing(name)
+    width = BITS * SLICE
+    left, right = -2.4, width
+    straps = {"VSS": left + 0.5, "VDD": left + 1.5}
+    rails = []
 
-    # divider band at the bottom
-    pitch = 0.8
-    res_y0 = 1.0
-    res_x0 = (width - DIVIDER_SEGMENT_LENGTH) / 2
-    res_x1 = res_x0 + DIVIDER_SEGMENT_LENGTH
-    segment_y = {}
-    for k in range(DIVIDER_SEGMENTS):
-        y = res_y0 + k * pitch
-        yc = y + DIVIDER_WIDTH / 2
-        drawing.rect("poly", res_x0 - 2.16, y, res_x1 + 2.16, y + DIVIDER_WIDTH)
-        drawing.rect("polyres", res_x0, y, res_x1, y + DIVIDER_WIDTH)
-        for x_head in (res_x0 - 2.08, res_x1 + 0.08):
-            drawing.rect("licon", x_head, yc - 0.095, x_head + 2.0, yc + 0.095)
-            drawing.rect("li", x_head - 0.08, yc - 0.095, x_head + 2.08, yc + 0.095)
-        segment_y[k] = yc
-    res_top = res_y0 + (DIVIDER_SEGMENTS - 1) * pitch + DIVIDER_WIDTH
-    for layer in ("rpm", "psdm", "npc"):
-        drawing.rect(layer, res_x0 - 2.16 - 0.3, res_y0 - 0.3, res_x1 + 2.16 + 0.3, res_top + 0.3)
-    # serpentine: segment k joins k + 1 on the right when k is even, on the left when k is odd
-    for k in range(DIVIDER_SEGMENTS - 1):
-        if k == DIVIDER_SEGMENTS // 2 - 1:
-            continue
-        x = res_x1 + 0.08 if k % 2 == 0 else res_x0 - 2.08
-        drawing.rect("li", x, segment_y[k] - 0.095, x + 2.0, segment_y[k + 1] + 0.095)
-    # segments 0 to 7 run from vss up to vmid, which joins 7 and 8 on the left; 8 to 15 run on to vdd
-    middle = DIVIDER_SEGMENTS // 2
-    drawing.rect("li", res_x0 - 2.08, segment_y[middle - 1] - 0.095, res_x0 - 0.08, segment_y[middle] + 0.095)
-    divider_pins = {"VSS": segment_y[0], "VMID": (segment_y[middle - 1] + segment_y[middle]) / 2,
-                    "VDD": segment_y[DIVIDER_SEGMENTS - 1]}
+    def slices(make):
+        return [island for bit in range(BITS) for island in placed(make(bit), bit)]
 
-    # device bands
-    slices = [band_rows(bit) for bit in range(4)]
-    rows = [Row(kind, 0.0, [slices[bit][band][1:] for bit in range(4)]) for band, (kind, *_) in enumerate(slices[0])]
+    def per_bit(order):
+        names = []
+        for level in order:
+            names.append("/".join(net if net in SHARED else "/".join(f"{net}{bit}" for bit in range(BITS))
+                                  for net in level.split("/")))
+        return names
 
-    # nets joined between bands or brought to an edge get a met3 link
-    bands_of = {"VMID": set()}
-    for band, row in enumerate(rows):
-        for x, slot, net, y in row.pins:
-            bands_of.setdefault(net, set()).add(band)
-    edge_top = {f"BL{c}" for c in range(16)} | {f"BLB{c}" for c in range(16)}
-    edge_bottom = {f"{name}{b}" for name in ("DL", "DLB", "OUTP", "OUTN") for b in range(4)}
-    supplies = {"VDD", "VSS"}
-    globals_ = supplies | {"SAE", "SAEB", "VMID", "PREB"} | {f"SEL{c}" for c in range(4)} | \
-        {f"SELB{c}" for c in range(4)}
-    linked = {net for net, bands in bands_of.items()
-              if len(bands) > 1 or net in edge_top or net in edge_bottom or net == "VMID"}
-    bands_of["VMID"].add(-1)
+    n_latch, p_latch = latch_rows()
+    n_equalizer, p_equalizer = equalizer_rows()
+    first_row, second_row = preamp_rows()
 
-    # one x for each link: a landing must not sit beside a pin whose line rises past it, so every pin
-    # beside a landing gets a lower track; the x are kept where these orders stay acyclic
-    def band_span(net):
-        bands = bands_of[net]
-        low, high = min(bands), max(bands)
-        if net in edge_top:
-            high = len(rows)
-        if net in edge_bottom:
-            low = -1
-        return low, high
+    # equalizer band at the bottom: its pmos row over a well tap, its channel, and its nmos row, whose
+    # substrate tap the latch band above shares
+    tap_equalizer = 0.6
+    rails.append(("VDD", tap_equalizer))
+    equalizer_p = Row(d, "p", 0.0, tap_equalizer + 0.705, slices(lambda bit: p_equalizer), 1, 1, tap_equalizer,
+                      "VDD", local=[f"EQM{bit}" for bit in range(BITS)])
+    equalizer_p.draw()
+    d.rect("nwell", -0.5, tap_equalizer - 0.5, width + 0.5, equalizer_p.top + 0.4)
+    equalizer = Channel(d, equalizer_p.gate_pin_y + 0.5, per_bit(["LEN", "SAE", "EQ", "SAEB", "RV", "VMID",
+                                                                  "OUTP/OUTN"]))
+    equalizer_n_islands = slices(lambda bit: n_equalizer)
+    equalizer_n_top = equalizer.top + 1.32 + tallest(equalizer_n_islands)
+    tap_latch = equalizer_n_top + 0.705
+    equalizer_n = Row(d, "n", 0.0, equalizer_n_top, equalizer_n_islands, -1, -1, tap_latch, "VSS")
+    equalizer_n.draw()
+    equalizer.connect(equalizer_p.pins + equalizer_n.pins)
 
-    below = [dict() for _ in rows]
+    # latch band and header band around their shared channel
+    rails.append(("VSS", tap_latch))
+    latch = Row(d, "n", 0.0, tap_latch + 0.705, slices(lambda bit: n_latch), 1, 1, tap_latch, "VSS")
+    latch.draw()
+    shared = Channel(d, latch.gate_pin_y + 0.5, per_bit(["LT", "FN/FP", "VDD", "OUTP", "OUTN", "VDD", "SAE", "RV",
+                                                          "HD", "SAEB", "EQ"]))
+    header_islands = slices(lambda bit: p_latch)
+    header_top = shared.top + 1.32 + tallest(header_islands)
+    header = Row(d, "p", 0.0, header_top, header_islands, -1, -1, header_top + 0.705, "VDD")
+    header.draw()
+    rails.append(("VDD", header.tap_y))
+    d.rect("nwell", -0.5, header.bottom - 0.4, width + 0.5, header.tap_y + 0.5)
+    shared.connect(latch.pins + header.pins)
 
-    def acyclic(graph):
-        state = {}
+    # preamplifier: a substrate tap, the gate channel of row two, row two, the shared source and drain
+    # channel, row one, and the gate channel that row one shares with the isolation devices above
+    tap_preamp = header.tap_y + 1.25
+    rails.append(("VSS", tap_preamp))
+    low = Channel(d, tap_preamp + 0.6, per_bit(["SAEB", "SAE", "VDD", "DL", "DLB", "VDD"]))
+    second_bottom = low.top + 1.17
+    jogs = {}
+    for bit in range(BITS):
+        jogs[60 * bit + 28] = 60 * bit + 27
+        jogs[60 * bit + 32] = 60 * bit + 33
+    second = Row(d, "n", 0.0, second_bottom, slices(lambda bit: second_row), 1, -1, tap_preamp, "VSS",
+                 jogs=jogs)
+    second.draw()
+    middle = Channel(d, second.sd_pin_y + 0.5, per_bit(["HOLD", "TAIL", "CS", "FN", "FP", "CS"]))
+    first = Row(d, "n", 0.0, middle.top + 0.82, slices(lambda bit: first_row), -1, 1, tap_preamp, "VSS")
+    first.draw()
+    low.connect([pin for pin in second.pins if pin[3] < 0])
+    middle.connect([pin for pin in second.pins if pin[3] > 0] + [pin for pin in first.pins if pin[3] < 0])
+    # a second substrate tap above row one, which is over 15 um from the first
+    tap_first = first.gate_pin_y + 0.5
+    rails.append(("VSS", tap_first))
+    high = Channel(d, tap_first + 0.5, per_bit(["SAEB", "SAE", "VDD", "DL/DLB", "PREB", "RD/RDB"]))
 
-        def visit(node):
-            state[node] = 1
-            for after in graph.get(node, ()):
-                if state.get(after) == 1 or (after not in state and not visit(after)):
-                    return False
-            state[node] = 2
-            return True
-        return all(state.get(node) == 2 or visit(node) for node in list(graph))
+    # mux: isolation, precharge and equalize devices facing down, a well tap, the read legs facing up,
+    # the channel that they share with the write legs above, and the write legs
+    read, write, isolation = [], [], []
+    for bit in range(BITS):
+        legs, writes, isolating = mux_rows(bit)
+        read += placed(legs, bit)
+        write += placed(writes, bit)
+        isolation += placed(isolating, bit)
+    isolate_top = high.top + 1.32 + tallest(isolation)
+    isolate = Row(d, "p", 0.0, isolate_top, isolation, -1, -1, isolate_top + 0.705, "VDD")
+    isolate.draw()
+    high.connect([pin for pin in first.pins if pin[3] > 0] + isolate.pins)
+    rails.append(("VDD", isolate.tap_y))
+    legs = Row(d, "p", 0.0, isolate.tap_y + 0.705, read, 1, 1, isolate.tap_y, "VDD")
+    legs.draw()
+    d.rect("nwell", -0.5, isolate.bottom - 0.4, width + 0.5, legs.top + 0.4)
+    mux = Channel(d, legs.gate_pin_y + 0.5, ["SELB0"] + per_bit(["RD", "RDB"]) + ["SELB1", "SELB2", "SELB3",
+                  "SEL0", "SEL1"] + per_bit(["DL", "DLB"]) + ["SEL2", "SEL3"])
+    writes_top = mux.top + 1.32 + tallest(write)
+    writing = Row(d, "n", 0.0, writes_top, write, -1, -1, writes_top + 0.705, "VSS")
+    writing.draw()
+    rails.append(("VSS", writing.tap_y))
+    bitline_pins = [pin for pin in legs.pins + writing.pins if pin[2].startswith("BL")]
+    mux.connect([pin for pin in legs.pins + writing.pins if not pin[2].startswith("BL")])
+    channels = {"equalizer": equalizer, "shared": shared, "preamp_low": low, "preamp_middle": middle,
+                "preamp_high": high, "mux": mux}
+    for net, y in rails:
+        tap_strip(d, "n" if net == "VSS" else "p", 0.0, width, y, left, width)
 
-    def constraints(net, x):
-        added = []
-        for band, row in enumerate(rows):
-            if net not in bands_of or band not in bands_of[net]:
-                continue
-            for px, slot, pnet, py in row.pins:
-                if pnet != net and pnet in linked and abs(px - x) < 0.75:
-                    added.append((band, pnet, net))
-        return added
+    # divider band on top
+    divider_pins, top = divider(d, writing.tap_y + 1.5, width)
 
-    def partner(net):
-        stem = net.rstrip("0123456789")
-        swap = {"FN": "FP", "FP": "FN", "OUTP": "OUTN", "OUTN": "OUTP", "DL": "DLB", "DLB": "DL",
-                "RD": "RDB", "RDB": "RD", "BL": "BLB", "BLB": "BL"}
-        return swap[stem] + net[len(stem):] if stem in swap else None
+    # bitlines straight up to the top edge
+    for x, y, net, side in bitline_pins:
+        d.via1(x, y)
+        d.rect("met2", x - 0.07, y, x + 0.07, top)
+    for net in sorted({pin[2] for pin in bitline_pins}):
+        x = max(pin[0] for pin in bitline_pins if pin[2] == net)
+        d.label("met2", net, x, top - 0.2)
 
-    def mirror(x):
-        centre = slice_of(x) * SLICE + 0.2 + (SLOTS - 2) / 2 * SLOT
-        return snap(2 * centre - x)
+    # third-metal links
+    for bit in range(BITS):
+        for key, (column, landings) in LINKS.items():
+            stem = key.strip()
+            net = stem if stem in SHARED else f"{stem}{bit}"
+            x = 60 * bit * GRID + column * GRID
+            levels = []
+            for key in landings:
+                channels[key].land(net, x)
+                levels.append(channels[key].y[net])
+            low_y, high_y = min(levels), max(levels)
+            if stem in BOTTOM_PORTS:
+                low_y = 0.0
+                d.label("met3", net, x, 0.2)
+            d.rect("met3", x - 0.15, low_y, x + 0.15, high_y)
+    x = VMID_COLUMN * GRID
+    equalizer.land("VMID", x)
+    d.via2(x, divider_pins["VMID"])
+    d.via1(x, divider_pins["VMID"])
+    d.mcon(x, divider_pins["VMID"])
+    d.rect("li", x - 0.2, divider_pins["VMID"] - 0.095, divider_pins["edge"], divider_pins["VMID"] + 0.095)
+    d.rect("met3", x - 0.15, equalizer.y["VMID"], x + 0.15, divider_pins["VMID"])
 
-    link_x, placed = {}, []
-    for net in sorted(linked - supplies, key=lambda net: (net not in globals_, band_span(net)[0] - band_span(net)[1],
-                                                          net)):
-        if net in link_x:
-            continue
-        low, high = band_span(net)
-        xs = [px for row in rows for px, slot, pnet, py in row.pins if pnet == net]
-        twin = partner(net)
-        if net == "VMID":
-            candidates = [0.2 + SLOT * k for k in range(1, 10)]
-        elif net in globals_:
-            home = {"SAE": 1.5, "SAEB": 2.5}.get(net, 3.5) * SLICE
-            candidates = sorted((0.2 + SLOT * k / 2 for k in range(2, 8 * SLOTS - 3)), key=lambda x: abs(x - home))
-        else:
-            first = slice_of(min(xs)) * SLICE
-            center = sum(xs) / len(xs)
-            candidates = sorted((first + 0.2 + SLOT * k / 2 for k in range(2, 2 * SLOTS - 3)), key=lambda x: abs(x - center))
-        candidates = sorted(candidates, key=lambda x: len(constraints(net, snap(x))))
-        for x in candidates:
-            choice = [(net, snap(x))]
-            if twin is not None:
-                if abs(mirror(snap(x)) - snap(x)) < 0.75:
-                    continue
-                choice.append((twin, mirror(snap(x))))
-            trial = [{k: set(v) for k, v in graph.items()} for graph in below]
-            taken = list(placed)
-            fits = True
-            for name, at in choice:
-                a, b = band_span(name)
-                if any(abs(ux - at) < 0.75 and not (b < ulow or a > uhigh) for ux, ulow, uhigh in taken):
-                    fits = False
-                    break
-                for band, lower, upper in constraints(name, at):
-                    trial[band].setdefault(lower, set()).add(upper)
-                taken.append((at, a, b))
-            if fits and all(acyclic(graph) for graph in trial):
-                below = trial
-                placed = taken
-                for name, at in choice:
-                    link_x[name] = at
-                break
-        else:
-            raise RuntimeError(f"no room for the link of {net}")
-
-    # track order per band: local nets and single-band globals at the bottom, the linked nets above them
-    # in an order that honours the landings
-    for band, row in enumerate(rows):
-        nets = {}
-        for x, slot, net, y in row.pins:
-            nets.setdefault(net, []).append(x)
-        if "VMID" in bands_of and band in bands_of["VMID"]:
-            nets.setdefault("VMID", [])
-        local = [net for net in nets if net not in linked and net not in globals_]
-        single = sorted(net for net in nets if net in globals_ and net not in linked)
-        ends, order = [], {}
-        for net in sorted(local, key=lambda net: min(nets[net])):
-            start = min(nets[net])
-            for index, end in enumerate(ends):
-                if end + 0.8 < start:
-                    ends[index] = max(nets[net])
-                    order[net] = index
-                    break
-            else:
-                order[net] = len(ends)
-                ends.append(max(nets[net]))
-        count = len(ends)
-        for net in single:
-            order[net] = count
-            count += 1
-        graph = below[band]
-        spans = {}
-        for net in nets:
-            if net in linked:
-                xs = list(nets[net]) + ([link_x[net]] if net in link_x else [])
-                spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
-
-        # twins share one track when their spans are apart, and take two neighbouring tracks otherwise,
-        # higher first in alternate bands, so that their wiring stays alike
-        groups, seen = [], set()
-        for net in sorted(spans):
-            if net in seen:
-                continue
-            twin = partner(net)
-            if twin in spans and twin not in seen:
-                apart = spans[net][1] + 0.6 < spans[twin][0] or spans[twin][1] + 0.6 < spans[net][0]
-                pair = [net, twin] if band % 2 == 0 else [twin, net]
-                groups.append(("same" if apart else "stack", pair))
-                seen.update(pair)
-            else:
-                groups.append(("one", [net]))
-                seen.add(net)
-        member = {net: index for index, (kind, names) in enumerate(groups) for net in names}
-        after = {}
-        for lower, uppers in graph.items():
-            for upper in uppers:
-                if lower in member and upper in member and member[lower] != member[upper]:
-                    after.setdefault(member[lower], set()).add(member[upper])
-        remaining = list(range(len(groups)))
-        occupied = []
-        while remaining:
-            ready = [g for g in remaining if not any(g in after.get(other, ()) for other in remaining if other != g)]
-            group = ready[0]
-            remaining.remove(group)
-            kind, names = groups[group]
-            floor = max([order[name] + 1 for other in after if group in after[other] for name in groups[other][1]
-                         if name in order] + [count])
-            height = 2 if kind == "stack" else 1
-
-            def clashes(index):
-                for offset, name in enumerate(names):
-                    level = index + (offset if kind == "stack" else 0)
-                    a, b = spans[name]
-                    if any(track == level and not (b + 0.6 < lo or a > hi + 0.6) for track, lo, hi in occupied):
-                        return True
-                return False
-            index = floor
-            while clashes(index):
-                index += 1
-            for offset, name in enumerate(names):
-                order[name] = index + (offset if kind == "stack" else 0)
-                occupied.append((order[name], *spans[name]))
-        count = max([count] + [track + 1 for track, a, b in occupied])
-        row.track_of = dict(order)
-        row.tracks = count
-
-    # stack the bands
-    base = res_top + 2.0
-    for row in rows:
-        move(row, base - row.base)
-        row.track_of = {net: row.channel_y + 0.3 + TRACK * index for net, index in row.track_of.items()}
-        row.height_top = row.channel_y + 0.3 + TRACK * max(row.tracks, 1) + 0.6
-        base = row.height_top
-    top = base
-
-    def extent(net):
-        levels = [row.track_of[net] for row in rows if net in row.track_of]
-        low, high = min(levels), max(levels)
-        if net in edge_top:
-            high = top
-        if net in edge_bottom:
-            low = 0.0
-        if net == "VMID":
-            low = divider_pins["VMID"]
-        return low, high
-
-    # draw the bands
-    for band, row in enumerate(rows):
-        draw_row(drawing, row, left, right)
-        for net, level in row.track_of.items():
-            xs = [px for px, slot, pnet, py in row.pins if pnet == net]
-            if net in link_x:
-                xs.append(link_x[net])
-            if net in supplies:
-                x0, x1 = left + 0.2, right - 0.2
-            elif net in globals_:
-                x0, x1 = 0.0, right - 0.2
-            elif xs:
-                x0, x1 = min(xs) - 0.2, max(xs) + 0.2
-            else:
-                continue
-            drawing.rect("met1", x0, level - 0.13, x1, level + 0.13)
-        for px, slot, pnet, py in row.pins:
-            level = row.track_of[pnet]
-            drawing.rect("met2", px - 0.07, py, px + 0.07, level)
-            drawing.via1(px, py)
-            drawing.via1(px, level)
-
-    # links between bands and to the edges
-    for net, x in link_x.items():
-        levels = [row.track_of[net] for row in rows if net in row.track_of]
-        low, high = extent(net)
-        drawing.rect("met3", x - 0.15, low, x + 0.15, high)
-        for level in levels:
-            drawing.via1(x, level)
-            drawing.via2(x, level)
-            # a pin of the same net beside the landing is bridged, so the two pads leave no notch
-            for row in rows:
-                for px, slot, pnet, py in row.pins:
-                    if pnet == net and abs(row.track_of[pnet] - level) < 0.01 and 0.01 < abs(px - x) < 0.8:
-                        drawing.rect("met2", min(px, x), level - 0.16, max(px, x), level + 0.16)
-        if net in edge_top:
-            drawing.label("met3", net, x, high - 0.2)
-        if net in edge_bottom:
-            drawing.label("met3", net, x, low + 0.2)
-        if net == "VMID":
-            drawing.via2(x, divider_pins["VMID"])
-            drawing.via1(x, divider_pins["VMID"])
-            drawing.mcon(x, divider_pins["VMID"])
-            drawing.rect("li", x - 0.2, segment_y[middle - 1] - 0.095, res_x0 - 0.08, segment_y[middle] + 0.095)
-
-    # supply straps on the left edge, for the rails, the supply tracks and the divider ends
-    straps = {"VSS": left + 0.6, "VDD": left + 1.6}
-    for net, x in straps.items():
-        drawing.rect("met3", x - 0.2, 0.0, x + 0.2, top)
-        drawing.label("met3", net, x, top - 0.3)
-    for row in rows:
-        rail = row.rail()
-        drawing.via1(straps[rail], row.tap_y)
-        drawing.via2(straps[rail], row.tap_y)
+    # the supplies reach the straps in every channel; each enable, select and vmid runs along the row
+    # once, in its home channel, and branches off within each slice elsewhere
+    home = {"shared": {"SAE", "SAEB"}, "equalizer": {"VMID"}, "preamp_high": {"PREB"},
+            "mux": {f"SEL{c}" for c in range(4)} | {f"SELB{c}" for c in range(4)}}
+    for key, channel in channels.items():
+        extent = {net: (left + 0.2, width - 0.2) for net in ("VDD", "VSS")}
+        extent.update({net: (0.0, width - 0.2) for net in home.get(key, ())})
+        channel.draw(extent)
         for net in ("VDD", "VSS"):
-            if net in row.track_of:
-                drawing.via1(straps[net], row.track_of[net])
-                drawing.via2(straps[net], row.track_of[net])
+            for level in channel.levels.get(net, []):
+                d.via1(straps[net], level)
+                d.via2(straps[net], level)
+        for net in sorted(home.get(key, set()) - {"VMID"}):
+            d.label("met1", net, width - 0.4, channel.y[net])
+
+    # supply straps on the left edge
+    for net, x in straps.items():
+        d.rect("met3", x - 0.2, 0.0, x + 0.2, top)
+        d.label("met3", net, x, top - 0.3)
+    for net, y in rails:
+        d.via1(straps[net], y)
+        d.via2(straps[net], y)
     for net in ("VDD", "VSS"):
         y = divider_pins[net]
-        drawing.rect("li", straps[net] - 0.2, y - 0.095, res_x0 - 0.08, y + 0.095)
-        drawing.mcon(straps[net], y)
-        drawing.via1(straps[net], y)
-        drawing.via2(straps[net], y)
-
-    # labels of the global inputs on their tracks
-    for net in sorted(globals_ - {"VDD", "VSS", "VMID"}):
-        for row in rows:
-            if net in row.track_of:
-                drawing.label("met1", net, right - 0.4, row.track_of[net])
-                break
-    return drawing.cell, (left, 0.0, right, top)
+        d.rect("li", straps[net] - 0.2, y - 0.095, divider_pins["edge"], y + 0.095)
+        d.mcon(straps[net], y)
+        d.via1(straps[net], y)
+        d.via2(straps[net], y)
+    return d.cell, (left, 0.0, right + 0.5, top)
 
 
-def move(row, shift):
-    row.base += shift
-    row.tap_y += shift
-    row.diff_y += shift
-    row.top += shift
-    row.poly_pad_y += shift
-    row.sd_pin_y += shift
-    row.gate_pin_y += shift
-    row.channel_y += shift
-    row.pins = [(x, slot, net, y + shift) for x, slot, net, y in row.pins]
-
-
-def draw_row(drawing, row, left, right):
-    implant = "nsdm" if row.kind == "n" else "psdm"
-    tap_implant = "psdm" if row.kind == "n" else "nsdm"
-    x0, x1 = 0.0, 4 * SLICE
-
-    # tap strip and rail
-    drawing.rect("tap", x0, row.tap_y - 0.205, x1, row.tap_y + 0.205)
-    drawing.rect(tap_implant, x0 - 0.125, row.tap_y - 0.33, x1 + 0.125, row.tap_y + 0.455)
-    drawing.rect("li", x0, row.tap_y - 0.125, x1, row.tap_y + 0.125)
-    x = x0 + 0.3
-    while x < x1 - 0.3:
-        drawing.box("licon", x, row.tap_y, 0.17, 0.17)
-        drawing.box("mcon", x, row.tap_y, 0.17, 0.17)
-        x += 0.5
-    drawing.rect("met1", left + 0.2, row.tap_y - 0.17, x1, row.tap_y + 0.17)
-    drawing.rect(implant, x0 - 0.125, row.tap_y + 0.455, x1 + 0.125, row.top + 0.125)
-    if row.kind == "p":
-        drawing.rect("nwell", x0 - 0.5, row.tap_y - 0.5, x1 + 0.5, row.top + 0.4)
-
-    # poly contact strip
-    drawing.rect("npc", x0, row.poly_pad_y - 0.19, x1, row.poly_pad_y + 0.19)
-
-    for unit, xs, xg, xd in row.devices:
-        name, kind, width, length, source, gate, drain = unit
-        y0, y1 = row.diff_y, row.diff_y + width
-        drawing.rect("diff", xs - 0.145, y0, xd + 0.145, y1)
-        drawing.rect("poly", xg - length / 2, y0 - 0.15, xg + length / 2, row.poly_pad_y)
-        drawing.box("poly", xg, row.poly_pad_y, 0.27, 0.33)
-        drawing.box("licon", xg, row.poly_pad_y, 0.17, 0.17)
-        drawing.rect("li", xg - 0.085, row.poly_pad_y - 0.165, xg + 0.085, row.gate_pin_y + 0.165)
-        drawing.mcon(xg, row.gate_pin_y)
-        count = max(1, int((width - 0.12 - 0.17) / 0.34) + 1)
-        span = (count - 1) * 0.34
-        for x, net in ((xs, source), (xd, drain)):
-            first = y0 + width / 2 - span / 2
-            for k in range(count):
-                drawing.box("licon", x, first + k * 0.34, 0.17, 0.17)
-            bottom = first - 0.085 - 0.08
-            if net == row.rail():
-                bottom = row.tap_y
-            drawing.rect("li", x - 0.085, bottom, x + 0.085, row.sd_pin_y + 0.165)
-            drawing.mcon(x, row.sd_pin_y)
+def divider(d, y0, width):
+    """The keeper divider: sixteen high-sheet poly segments in a serpentine, vmid at its middle."""
+    pitch = 0.8
+    x0 = (width - DIVIDER_SEGMENT_LENGTH) / 2
+    x1 = x0 + DIVIDER_SEGMENT_LENGTH
+    centres = []
+    for k in range(DIVIDER_SEGMENTS):
+        y = y0 + k * pitch
+        yc = y + DIVIDER_WIDTH / 2
+        d.rect("poly", x0 - 2.16, y, x1 + 2.16, y + DIVIDER_WIDTH)
+        d.rect("polyres", x0, y, x1, y + DIVIDER_WIDTH)
+        for head in (x0 - 2.08, x1 + 0.08):
+            d.rect("licon", head, yc - 0.095, head + 2.0, yc + 0.095)
+            d.rect("li", head - 0.08, yc - 0.095, head + 2.08, yc + 0.095)
+        centres.append(yc)
+    top_edge = y0 + (DIVIDER_SEGMENTS - 1) * pitch + DIVIDER_WIDTH
+    for layer in ("rpm", "psdm", "npc"):
+        d.rect(layer, x0 - 2.16 - 0.3, y0 - 0.3, x1 + 2.16 + 0.3, top_edge + 0.3)
+    # segment k joins k + 1 on the right when k is even and on the left when k is odd; vmid joins the
+    # middle two on the left
+    middle = DIVIDER_SEGMENTS // 2
+    for k in range(DIVIDER_SEGMENTS - 1):
+        if k == middle - 1:
+            continue
+        x = x1 if k % 2 == 0 else x0 - 2.16
+        d.rect("li", x, centres[k] - 0.095, x + 2.16, centres[k + 1] + 0.095)
+    d.rect("li", x0 - 2.16, centres[middle - 1] - 0.095, x0, centres[middle] + 0.095)
+    pins = {"VSS": centres[0], "VMID": (centres[middle - 1] + centres[middle]) / 2,
+            "VDD": centres[DIVIDER_SEGMENTS - 1], "edge": x0 - 0.08, "vmid_edge": x1 + 0.08}
+    return pins, top_edge + 1.0
 
 
 def main():
@@ -602,7 +640,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     left, bottom, right, top = bounds
-    print(f"wrote {out}: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
+    print(f"wrote {out}: {right - left:.2f} x {top - bottom:.2f} um")
 
 
 if __name__ == "__main__":

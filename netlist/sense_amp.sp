@@ -1,22 +1,23 @@
 .subckt sense_amp DL DLB SAE SAEB OUTP OUTN VMID VDD VSS
 
 * preamplifier
-* reset loads, reached through m0 so fn and fp stay low until the latch has let go
-XM1 FN SAE RV VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2 FP SAE RV VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset loads, reached through m0 so fn and fp stay low until the latch has let go. They are 1 um
+* because fn and fp, half reset after 2 ns at ss, held the last decision on the outputs through m9 and m10.
+XM1 FN SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 FP SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset switch on len, so the reset starts after the header is off
-XM0 RV LEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* input pair, 10/0.5: its gain over the latch's mismatch sets the offset, since the latch fires with it
-XM3 FN DL CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 FP DLB CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM0 RV LEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, 16/0.25: at the area of 8/0.5 it has more gm, so the latch decides later on a larger fn-fp split
+XM3 FN DL CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM4 FP DLB CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * clocked tail, as wide as the pair so cs falls fast from the level it creeps to over a long idle
-XM5 CS SAE TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5 CS SAE TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * third tail, always on, as wide as m5 so it adds no drop
-XM6 TAIL VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM6 TAIL VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * resets the held-charge node while sae is low
-XM7 HOLD SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7 HOLD SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mos capacitor, lets fn and fp fall about 1 V so the pair's gain is spent before the charge runs out
-XM8 HOLD VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM8 HOLD VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * latch
 * latch inputs, 2/0.3 where their mismatch and their load on fn balance
@@ -28,18 +29,21 @@ XM12 OUTP OUTN LT VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 ad=0.203 as=0.203 pd=
 * latch tail on sae, fires with the preamplifier and is off at once when sae falls
 XM13 LT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * mos capacitor on lt, centres the shared level, since lt takes its charge from the outputs
-XM20 LT VDD LT VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-* cross-coupled pmos, sized with the header for the regeneration at ss and fs, 0.2 long for matching
-XM15 OUTN OUTP HD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 OUTP OUTN HD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM20 LT VDD LT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* cross-coupled pmos, 4/0.15 with the header for a 250 ps idle delay at ss and fs
+XM15 OUTN OUTP HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM16 OUTP OUTN HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * header on saeb, on one stage after the latch tail and off before the outputs equalize
-XM17 HD SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM17 HD SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* header node to ground while the outputs equalize. Left floating, its charge went through the
+* cross-coupled pmos to the output that had won and held up to 0.1 V of residual at ss.
+XM18 HD EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * transmission gate
-* nmos half, 3 um for a low threshold at ss with vdd/2 of source bias, residual under 4 mV after 2 ns
-XM14N OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* pmos half, as wide as the nmos half so that their channel charges cancel
-XM14P OUTP LEN OUTN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nmos half, 2 um for a low threshold at ss with vdd/2 of source bias
+XM14N OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos half, minimum, since it is below threshold at mid-rail at ss and fs and only loads the outputs
+XM14P OUTP LEN OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * keeper, passes the row's mid-rail divider to the outputs while they are equalized
 XM31 OUTP EQ VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -51,7 +51,7 @@ def test_t1_rejects_missing_input():
 
 def test_netlist_reads_back():
     devices = sense_amp.read_devices()
-    assert devices["M3"] == ("FN", "DL", "CS", "VSS", "n", 10.0, 0.5)
+    assert devices["M3"] == ("FN", "DL", "CS", "VSS", "n", 16.0, 0.25)
     assert devices["M17"][1] == "SAEB" and devices["M17"][4] == "p"
     assert devices["M13"][1] == "SAE"
     text = sense_amp.subcircuit(devices)
