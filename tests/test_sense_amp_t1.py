@@ -77,15 +77,8 @@ def test_netlist_garbled_fails(text):
         sense_amp.read_devices(text)
 
 
-# listed misses: at ff the header, on one stage after the tail, already sources current during the dip,
-# which Eq. 16 does not count, so the term reads 0.56 to 0.62 of the transient; they stay in and are listed
-# in signoff/pending
-MISSES = {("ff", 4.0, 0.5), ("ff", 320.0, 0.5), ("ff", 4.0, 2.0), ("ff", 320.0, 2.0)}
 # m13 at half and twice its width spans the tail current sweep, after a short and a long reset
-CASES = [pytest.param(corner, reset_ns, scale,
-                      marks=[pytest.mark.xfail(reason="listed miss, header current in the t1 window at ff")]
-                      * ((corner, reset_ns, scale) in MISSES))
-         for scale in (0.5, 2.0) for reset_ns in (4.0, 320.0) for corner in ("tt", "ff")]
+CASES = [(corner, reset_ns, scale) for scale in (0.5, 2.0) for reset_ns in (4.0, 320.0) for corner in ("tt", "ff")]
 
 
 @pytest.mark.parametrize("corner, reset_ns, scale", CASES)
