@@ -7,15 +7,17 @@ XWN WRENB WREN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XWP WRENB WREN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pull-down stacks
-* w=2, the least that pulls the bitline and data line below 10 percent of vdd within 0.4 ns at fs (350 ps)
-* through the 1 um write pass; the cell then flips 1.15 ns after wren at fs
+* w=2, the least that pulls the bitline and data line below 10 percent of vdd within 0.4 ns at fs (357 ps)
+* through the 1 um write pass; the cell then flips 1.03 ns after wren at fs. A 1 um stack would save about
+* 20 fJ a write but flips 0.28 ns later, and a longer write pulse costs more on the unselected bitlines
 XN1 DL WREN N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 N1 DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN3 DLB WREN N3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN4 N3 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled hold of the high side, headed so it stays off in a read
-XH H WRENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 DL DLB H VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 DLB DL H VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w=0.5 keeps the high side above 90 percent of vdd at fs with the least gate and junction on the data lines
+XH H WRENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1 DL DLB H VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2 DLB DL H VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

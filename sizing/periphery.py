@@ -18,7 +18,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 MIN_N = 0.42
 
 # targets at tt; the decode lands 30 ps ahead of the first cut, whose WLEN followed it by about 70 ps
-DFF_CLK_TO_Q = 155e-12
+DFF_CLK_TO_Q = 175e-12
 SETUP_LIMIT = 0.3e-9
 HOLD_LIMIT = 0.2e-9
 CLOCK_TO_P = 300e-12
@@ -28,8 +28,8 @@ WL_RISE_DELAY = 230e-12
 WL_RISE_EDGE = 220e-12
 WL_FALL_DELAY = 160e-12
 WL_FALL_EDGE = 100e-12
-LATCH_DELAY = 270e-12
-LATCH_EDGE = 180e-12
+LATCH_DELAY = 330e-12
+LATCH_EDGE = 350e-12
 
 # write through the column at fs
 WRITE_TIME = 0.4e-9
@@ -268,12 +268,12 @@ def write_driver_size(stack, hold):
 
 # sizes in the netlists, as the sweeps below pick them
 PICKS = {
-    "dff": dff_size(0.84, 1.26, 0.63),
+    "dff": dff_size(0.42, 1.26, 0.42),
     "wl_driver": wl_size(4.0, 6.0, 0.84),
     "row_predecoder": predecoder_size(0.84, 0.84, 0.84, 1.68),
     "col_select": col_select_size(0.84, 0.84, 1.26, 0.42, 0.84),
-    "out_latch": out_latch_size(0.42, 0.42, 0.84),
-    "write_driver": write_driver_size(2.0, 1.0),
+    "out_latch": out_latch_size(0.42, 0.42, 0.42),
+    "write_driver": write_driver_size(2.0, 0.5),
 }
 
 
@@ -826,7 +826,7 @@ def write_flip(corner, sizes):
 
 
 def size_write_driver():
-    steps = [(stack, 1.0) for stack in (1.0, 1.5, 2.0, 3.0)]
+    steps = [(stack, hold) for stack in (1.0, 1.5, 2.0, 3.0) for hold in (0.5, 1.0)]
     sizes = [write_driver_size(*step) for step in steps]
     results = write_flip("fs", sizes)
 
@@ -838,11 +838,12 @@ def size_write_driver():
         r = results[k]
         print(f"  stack {size_k['stack']:g}, hold {size_k['hold']:g}: fs pull {r['pull'] * 1e12:.0f} ps, "
               f"cell flips {r['flip'] * 1e12:.0f} ps after wren, high side {r['high'] * 100:.1f} percent")
-    order = sorted(range(len(sizes)), key=lambda k: (sizes[k]["stack"], k))
+    order = sorted(range(len(sizes)), key=lambda k: (sizes[k]["stack"], sizes[k]["hold"], k))
     size = sizes[pick_first(order, lambda k: passes(results[k]))]
     reasons = {
         "stack": f"least gate on wren and d with bl and dl under 10 percent in {WRITE_TIME * 1e12:.0f} ps at fs",
-        "hold": f"cross-coupled hold kept at 1 um, high side above {WRITE_HOLD_LEVEL * 100:.0f} percent of vdd at fs"}
+        "hold": f"cross-coupled hold, least width keeping the high side above {WRITE_HOLD_LEVEL * 100:.0f} percent "
+                f"of vdd at fs"}
     report(size, reasons)
     return size
 

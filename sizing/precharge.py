@@ -21,7 +21,10 @@ TOLERANCE = 0.25
 # bitline wire estimate, the same as netlist/gen_array.py writes
 BITLINE_WIRE_FF = 7
 
-RESTORE_TIME = 0.6e-9
+# a write's wordline falls about 2.2 ns after the clock at tt, so at 250 MHz and the slow corners about
+# 1.2 ns is left to restore a full swing before the next wordline rises
+RESTORE_TIME = 1.2e-9
+RESTORE_CORNERS = ("fs", "ss")
 RESTORE_WINDOW = 0.020
 EQUAL_WINDOW = 0.005
 PULLUP_WIDTHS = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
@@ -199,10 +202,13 @@ def column(tag, bl, blb, wordlines, precharge="precharge", stored=None, vdd=1.8)
 def read_path(tag, bl, blb, mux="col_mux", driver="write_driver"):
     """Selected mux leg 0 of bl and blb, data lines, amplifier input and write driver; other legs at VDD.
 
-    Each copy has its own <tag>preb and <tag>wren, so that copies never share an edge."""
+    Each copy has its own <tag>preb and <tag>wren, so that copies never share an edge, and its own copy of
+    the sense row's keeper divider on <tag>vmid."""
     return [f"X{tag}mx {bl} VDD VDD VDD {blb} VDD VDD VDD SEL0 0 0 0 SELB0 VDD VDD VDD SAE {tag}preb "
             f"{tag}dl {tag}dlb VDD 0 {mux}",
-            f"X{tag}sa {tag}dl {tag}dlb SAE SAEB {tag}op {tag}on VDD 0 sense_amp",
+            f"X{tag}sa {tag}dl {tag}dlb SAE SAEB {tag}op {tag}on {tag}vmid VDD 0 sense_amp",
+            f"X{tag}rt VDD {tag}vmid 0 sky130_fd_pr__res_high_po w=0.35 l=700",
+            f"X{tag}rb {tag}vmid 0 0 sky130_fd_pr__res_high_po w=0.35 l=700",
             f"X{tag}wd D {tag}wren {tag}dl {tag}dlb VDD 0 {driver}"]
 
 
@@ -226,7 +232,8 @@ def restore_bench(corner, pullups, equalizer=None):
     start = 0.3e-9
     body = [cells("bitcell", "col_mux", "sense_amp", "write_driver")]
     body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0", "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
-    control = ["tran 2p 1.2n"]
+    # twice the restore budget, so that a slow candidate still crosses and reads as too slow
+    control = [f"tran 2p {start + 2 * RESTORE_TIME:.4g}"]
     for index, width in enumerate(pullups):
         widths = {"XM1": width, "XM2": width}
         widths["XM3"] = equalizer if equalizer else sizes["XM3"][0]
@@ -254,37 +261,58 @@ def restore_bench(corner, pullups, equalizer=None):
     return results
 
 
+def slowest_passing(results, limit):
+    """Smallest pull-up whose slowest corner restores within limit, as (width, corner, restore time).
+
+    results maps corner to {width: (restore time, gap)}; a restore that never completes is math.inf."""
+    if not results:
+        raise ValueError("no corner results")
+    widths = [set(values) for values in results.values()]
+    if not widths[0] or any(found != widths[0] for found in widths):
+        raise ValueError("the corners were swept over different widths")
+    slowest = {}
+    for width in widths[0]:
+        times = {corner: results[corner][width][0] for corner in results}
+        for corner, time in times.items():
+            if not isinstance(time, (int, float)) or isinstance(time, bool) or math.isnan(time) or time <= 0:
+                raise ValueError(f"{corner}: not a restore time: {time!r}")
+        corner = max(times, key=times.get)
+        slowest[width] = (corner, times[corner])
+    width = smallest_passing(widths[0], slowest, lambda result: result[1] <= limit)
+    return (width,) + slowest[width]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(kit.CORNERS), default="fs",
-                        help="corner of the sweep (fs sets the size)")
+    parser.add_argument("--corner", choices=sorted(kit.CORNERS), action="append",
+                        help="corner of the sweep, repeated for more; default fs and ss, which set the size")
     options = parser.parse_args()
-    corner = options.corner
+    corners = options.corner or list(RESTORE_CORNERS)
     sizes = device_sizes(read_cell("precharge"))
 
     # pull-ups
-    results = restore_bench(corner, PULLUP_WIDTHS)
-    print(f"restore of BL from 0 V to within {RESTORE_WINDOW * 1e3:g} mV of VDD at {corner}")
-    print("pull-up w_um  restore_ps  |bl-blb| at 0.6 ns (mV)")
+    results = {corner: restore_bench(corner, PULLUP_WIDTHS) for corner in corners}
+    print(f"restore of BL from 0 V to within {RESTORE_WINDOW * 1e3:g} mV of VDD")
+    print("pull-up w_um  " + "  ".join(f"{corner} restore_ps  {corner} |bl-blb|_mV" for corner in corners))
     for width in PULLUP_WIDTHS:
-        restore, gap = results[width]
-        print(f"{width:12.3g}  {restore * 1e12:10.0f}  {gap * 1e3:8.1f}")
-    pullup = smallest_passing(PULLUP_WIDTHS, results, lambda result: result[0] <= RESTORE_TIME)
+        print(f"{width:12.3g}  " + "  ".join(f"{results[corner][width][0] * 1e12:13.0f}  "
+                                          f"{results[corner][width][1] * 1e3:14.1f}" for corner in corners))
+    pullup, corner, restore = slowest_passing(results, RESTORE_TIME)
     print()
 
-    # equalizer at the chosen pull-up
+    # equalizer at the chosen pull-up, at the slowest corner
     equal = {width: restore_bench(corner, [pullup], width)[pullup] for width in EQUALIZER_WIDTHS}
-    print(f"equalizer at pull-up w={pullup:g}, |bl-blb| at {RESTORE_TIME * 1e9:g} ns")
+    print(f"equalizer at pull-up w={pullup:g}, |bl-blb| at {RESTORE_TIME * 1e9:g} ns at {corner}")
     print("equalizer w_um  restore_ps  |bl-blb|_mV")
     for width in EQUALIZER_WIDTHS:
-        restore, gap = equal[width]
-        print(f"{width:14.3g}  {restore * 1e12:10.0f}  {gap * 1e3:8.2f}")
+        time, gap = equal[width]
+        print(f"{width:14.3g}  {time * 1e12:10.0f}  {gap * 1e3:8.2f}")
     equalizer = smallest_passing(EQUALIZER_WIDTHS, equal, lambda result: result[1] <= EQUAL_WINDOW)
     print()
 
     size_table([
         ("pull-up XM1 XM2", pullup, group_width(sizes, ["XM1", "XM2"]),
-         f"restores a write to {RESTORE_WINDOW * 1e3:g} mV in {results[pullup][0] * 1e12:.0f} ps at {corner}"),
+         f"restores a write to {RESTORE_WINDOW * 1e3:g} mV in {restore * 1e12:.0f} ps at {corner}, the slowest"),
         ("equalizer XM3", equalizer, sizes["XM3"][0],
          f"pair within {equal[equalizer][1] * 1e3:.1f} mV at {RESTORE_TIME * 1e9:g} ns at {corner}"),
     ])
