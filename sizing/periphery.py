@@ -243,8 +243,9 @@ def dff_size(tg_p, master_p, drive):
             "master_p": master_p, "keep_n": MIN_N, "keep_p": MIN_N, "drive_n": drive, "drive_p": 2 * drive}
 
 
-def wl_size(drive_n, drive_p, nand_n):
-    return {"nand_n": nand_n, "nand_p": 2 * nand_n, "select_p": MIN_N, "drive_n": drive_n, "drive_p": drive_p}
+def wl_size(drive_n, drive_p, nand_n, enable_ratio=2.0):
+    return {"nand_n": nand_n, "nand_p": round(enable_ratio * nand_n, 2), "select_p": MIN_N, "drive_n": drive_n,
+            "drive_p": drive_p}
 
 
 def predecoder_size(nand_n, nand_p, drive_n, drive_p):
@@ -269,7 +270,7 @@ def write_driver_size(stack, hold):
 # sizes in the netlists, as the sweeps below pick them
 PICKS = {
     "dff": dff_size(0.42, 1.26, 0.42),
-    "wl_driver": wl_size(4.0, 6.0, 0.84),
+    "wl_driver": wl_size(3.0, 4.5, 0.84, 1.5),
     "row_predecoder": predecoder_size(0.84, 0.84, 0.84, 1.68),
     "col_select": col_select_size(0.84, 0.84, 1.26, 0.42, 0.84),
     "out_latch": out_latch_size(0.42, 0.42, 0.42),
@@ -496,7 +497,9 @@ def size_dff(corners):
 def wl_delay(corner, sizes):
     """WLEN to WL delays, WL edges and energy of each candidate driver into a row of 16 cells.
 
-    P0 and P1 are high, the bitlines sit at VDD, and WLEN pulses once from 1 to 2.5 ns."""
+    P0 and P1 are high, the bitlines sit at VDD, and WLEN pulses once from 1 to 2.5 ns. The energy adds the
+    charge that WLEN draws on its rising edge at every one of the rows, since the control block pays it in every
+    access."""
     vdd = kit.CORNERS[corner]["vdd"]
     results = []
     for group in batches(list(enumerate(sizes)), 4):
@@ -513,18 +516,21 @@ def wl_delay(corner, sizes):
             control += measure_edge(f"up{index}", f"v(wl{index})", vdd, True)
             control += measure_edge(f"down{index}", f"v(wl{index})", vdd, False)
             control += measure_charge(f"charge{index}", name, 0.5e-9, 3.9e-9)
-            control += echo(("on", "off", "up", "down", "charge"), index)
+            control += [f"meas tran enable{index} integ i(ven{index}) from=0.5e-9 to=1.75e-9"]
+            control += echo(("on", "off", "up", "down", "charge", "enable"), index)
         figures, _ = kit.run(deck("wordline driver", corner, body, control))
         for index, _ in group:
             result = {key: need(figures, f"{key}_{index}") for key in ("on", "off", "up", "down")}
-            result["energy"] = need(figures, f"charge_{index}") * vdd
+            result["enable"] = -need(figures, f"enable_{index}") * vdd
+            result["energy"] = need(figures, f"charge_{index}") * vdd + precharge.ROWS * result["enable"]
             results.append(result)
     return results
 
 
 def size_wl_driver():
-    steps = [(drive_n, ratio, nand_n) for drive_n in (2.0, 3.0, 4.0) for ratio in (1.5, 2.0) for nand_n in (0.84, 1.0)]
-    sizes = [wl_size(drive_n, round(drive_n * ratio, 2), nand_n) for drive_n, ratio, nand_n in steps]
+    steps = [(drive_n, ratio, nand_n, enable) for drive_n in (2.0, 3.0, 4.0) for ratio in (1.5, 2.0)
+             for nand_n in (0.84, 1.0) for enable in (1.5, 2.0)]
+    sizes = [wl_size(drive_n, round(drive_n * ratio, 2), nand_n, enable) for drive_n, ratio, nand_n, enable in steps]
     results = {corner: wl_delay(corner, sizes) for corner in ("tt", "fs")}
 
     def passes(result):
@@ -536,16 +542,18 @@ def size_wl_driver():
     print("wl_driver")
     for k, size_k in enumerate(sizes):
         r = results["tt"][k]
-        print(f"  nand nmos {size_k['nand_n']:g}, driver {size_k['drive_n']:g}/{size_k['drive_p']:g}: tt wlen to wl "
+        print(f"  nand nmos {size_k['nand_n']:g}, wlen pmos {size_k['nand_p']:g}, driver "
+              f"{size_k['drive_n']:g}/{size_k['drive_p']:g}: tt wlen to wl "
               f"rise {r['on'] * 1e12:.0f}, fall {r['off'] * 1e12:.0f} ps, edges up {r['up'] * 1e12:.0f}, "
-              f"down {r['down'] * 1e12:.0f} ps, {r['energy'] * 1e12:.3f} pJ a pulse")
+              f"down {r['down'] * 1e12:.0f} ps, {r['energy'] * 1e12:.3f} pJ a pulse with "
+              f"{r['enable'] * precharge.ROWS * 1e12:.3f} pJ of wlen over the rows")
     for corner in ("tt", "fs"):
         r = results[corner][chosen]
         print(f"  chosen at {corner}: wlen to wl rise {r['on'] * 1e12:.0f} ps, fall {r['off'] * 1e12:.0f} ps, "
               f"edges up {r['up'] * 1e12:.0f} ps, down {r['down'] * 1e12:.0f} ps, {r['energy'] * 1e12:.3f} pJ")
     reasons = {
         "nand_n": "nand3 stack, least energy meeting the wordline targets at tt, wlen nearest the output",
-        "nand_p": "wlen pmos twice the stack, it alone raises wlb when the wordline ends",
+        "nand_p": "wlen pmos, it alone raises wlb when the wordline ends; least energy with wlen's own charge",
         "select_p": "p0 and p1 pmos minimum, they only switch while wlen is low",
         "drive_n": f"wordline nmos, least energy with the fall under {WL_FALL_DELAY * 1e12:.0f} ps and "
                    f"{WL_FALL_EDGE * 1e12:.0f} ps edges into 16 cells at tt",
