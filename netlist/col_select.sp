@@ -7,7 +7,7 @@ XMI1P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 XMI1N A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * column 0
-* selb is the decode nand itself, into eight 2 um read gates and wire, 430 ps from the clock at tt
+* selb is the decode nand itself, into eight 2 um read gates and wire, 475 ps from the clock at tt
 XMB0P0 SELB0 A0B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMB0P1 SELB0 A1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMB0N0 SELB0 A0B MB0_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -19,7 +19,7 @@ XMG0P2 sel0n A1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMG0N0 sel0n WE MG0_s0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG0N1 MG0_s0 A0B MG0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG0N2 MG0_s1 A1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sel inverter 2x minimum into eight 1 um write gates and wire, 453 ps from the clock at tt
+* sel inverter 2x minimum into eight 1 um write gates and wire, 501 ps from the clock at tt
 XMS0P SEL0 sel0n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMS0N SEL0 sel0n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -16,7 +16,7 @@ XMG00P0 p00b A2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMG00P1 p00b A3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG00N0 p00b A2B MG00_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG00N1 MG00_s0 A3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* line driver into four nand3 inputs (0.84 um nmos, 0.42 um pmos) and wire, clock to p under 300 ps at tt
+* line driver into four nand3 inputs (0.84 um nmos, 0.42 um pmos) and wire, clock to p under 320 ps at tt
 XMD00P P0_0 p00b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMD00N P0_0 p00b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

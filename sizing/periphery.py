@@ -21,9 +21,11 @@ MIN_N = 0.42
 DFF_CLK_TO_Q = 175e-12
 SETUP_LIMIT = 0.3e-9
 HOLD_LIMIT = 0.2e-9
-CLOCK_TO_P = 300e-12
-CLOCK_TO_SELB = 450e-12
-CLOCK_TO_SEL = 460e-12
+# the p lines must settle ahead of wlen, which the control block raises about 400 ps after the clock at tt
+CLOCK_TO_P = 320e-12
+# sel must rise ahead of wren, which the control block raises about 500 ps after the clock at tt
+CLOCK_TO_SELB = 480e-12
+CLOCK_TO_SEL = 510e-12
 WL_RISE_DELAY = 230e-12
 WL_RISE_EDGE = 220e-12
 WL_FALL_DELAY = 160e-12

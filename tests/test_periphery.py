@@ -132,3 +132,11 @@ def test_nand_pmos_widths_per_input():
     assert sizes["XM1P0"] == (1.68, 0.15) and sizes["XM1P1"] == (0.42, 0.15) and sizes["XM1P2"] == (0.42, 0.15)
     assert all(sizes[f"XM1N{k}"] == (0.84, 0.15) for k in range(3))
     assert "XM1N2 M1_s1 P0 VSS VSS" in lines[-1]
+
+
+def test_wl_size_sets_the_wlen_pmos_from_its_ratio():
+    assert periphery.wl_size(3.0, 4.5, 0.84, 1.5)["nand_p"] == pytest.approx(1.26)
+    assert periphery.wl_size(3.0, 4.5, 0.84)["nand_p"] == pytest.approx(1.68)
+    lines = periphery.wl_driver_lines(periphery.wl_size(3.0, 4.5, 0.84, 1.5))
+    sizes = periphery.netlist_sizes("\n".join(lines))
+    assert sizes["XM1P0"] == (1.26, 0.15) and sizes["XM1P1"] == (0.42, 0.15)
