@@ -25,7 +25,7 @@ XM7N0 qbi resetb M7_s0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XM7N1 M7_s0 qi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
-* q driver minimum, since the 20 fF load alone is most of the latch's energy; qlat to q 314 ps at tt
-XM9P Q qbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM9N Q qbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* q driver 2x minimum, least energy with qlat to q under 270 ps and edges under 180 ps at tt into 20 fF and an inverter
+XM9P Q qbi VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM9N Q qbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends out_latch

@@ -30,8 +30,8 @@ WL_RISE_DELAY = 230e-12
 WL_RISE_EDGE = 220e-12
 WL_FALL_DELAY = 160e-12
 WL_FALL_EDGE = 100e-12
-LATCH_DELAY = 330e-12
-LATCH_EDGE = 350e-12
+LATCH_DELAY = 270e-12
+LATCH_EDGE = 180e-12
 
 # write through the column at fs
 WRITE_TIME = 0.4e-9
@@ -275,7 +275,7 @@ PICKS = {
     "wl_driver": wl_size(3.0, 4.5, 0.84, 1.5),
     "row_predecoder": predecoder_size(0.84, 0.84, 0.84, 1.68),
     "col_select": col_select_size(0.84, 0.84, 1.26, 0.42, 0.84),
-    "out_latch": out_latch_size(0.42, 0.42, 0.42),
+    "out_latch": out_latch_size(0.42, 0.42, 0.84),
     "write_driver": write_driver_size(2.0, 0.5),
 }
 
