@@ -12,8 +12,8 @@ import waves  # noqa: E402
 # two words of opposite data in different rows and column groups, so Q toggles on every read
 LOW_WORD, HIGH_WORD = 0, 5
 
-# the replica trip, which ends the wordline of a read, and the wordlines of the two rows read
-TRIP = "v(xdut.det)"
+# the tap mux output, which falls to end the wordline of a read, and the wordlines of the two rows read
+TAP = "v(xdut.tapb)"
 
 
 def wordline(word):
@@ -46,25 +46,25 @@ def splits(path, cycles, codes, period_ns, vdd, lines="bitline"):
     return found
 
 
-def untracked(split_mv, rise, trip, fall):
-    """Split that the logic from the replica trip to the wordline's fall adds, in mV.
+def untracked(split_mv, rise, tap, fall):
+    """Split that the logic from the selected tap to the wordline's fall adds, in mV.
 
     The slew is the split over the wordline's pulse (rise to fall at half swing), so the share is the split
-    times the fraction of the pulse that follows the trip."""
-    for name, value in (("rise", rise), ("trip", trip), ("fall", fall)):
+    times the fraction of the pulse that follows the tap."""
+    for name, value in (("rise", rise), ("tap", tap), ("fall", fall)):
         if value is None:
-            raise waves.WaveError(f"no wordline {name}" if name != "trip" else "no replica trip")
-    if not rise < trip < fall:
-        raise waves.WaveError(f"trip at {trip * 1e9:.3f} ns is not inside the wordline pulse "
+            raise waves.WaveError(f"no wordline {name}" if name != "tap" else "no tap edge")
+    if not rise < tap < fall:
+        raise waves.WaveError(f"tap at {tap * 1e9:.3f} ns is not inside the wordline pulse "
                               f"{rise * 1e9:.3f} to {fall * 1e9:.3f} ns")
-    return split_mv * (fall - trip) / (fall - rise)
+    return split_mv * (fall - tap) / (fall - rise)
 
 
 def untracked_shares(path, cycles, codes, period_ns, vdd, found):
     """Untracked share of each read, by code, from the split already found at that code."""
     data = waves.read(path)
     time, half = data["time"], vdd / 2
-    for name in [TRIP] + sorted({wordline(word) for _, word, _ in cycles}):
+    for name in [TAP] + sorted({wordline(word) for _, word, _ in cycles}):
         if name not in data:
             raise waves.WaveError(f"the waveforms lack {name}")
     shares = {}
@@ -75,22 +75,22 @@ def untracked_shares(path, cycles, codes, period_ns, vdd, found):
         stop = edge + period_ns * 1e-9
         line = data[wordline(word)]
         rise = waves.crossing(time, line, half, edge, stop, True)
-        trip = waves.crossing(time, data[TRIP], half, edge, stop, True)
+        tap = waves.crossing(time, data[TAP], half, edge, stop, False)
         fall = waves.crossing(time, line, half, rise or edge, stop, False)
-        shares[code] = untracked(found[code], rise, trip, fall)
+        shares[code] = untracked(found[code], rise, tap, fall)
     return shares
 
 
 def main():
     parser = macro.arguments(__doc__)
-    # a read at code 7 at ss outlasts a 5 ns cycle; the split does not depend on the period, since the access is
+    # a read at code 7 at ss and fs outlasts a 5 ns cycle; the split does not depend on the period, since the access is
     # self-timed, so the sweep runs slower than the macro bench
-    parser.set_defaults(tclk=7.0)
+    parser.set_defaults(tclk=10.0)
     options = parser.parse_args()
     folder, header, netlist, vdd, seed = macro.setting(options, "trim_sweep")
     cycles, codes = accesses()
     wave_path = folder / "macro.data"
-    extra = [TRIP] + sorted({wordline(word) for _, word, _ in cycles})
+    extra = [TAP, "v(xdut.det)", "v(xdut.rwl)"] + sorted({wordline(word) for _, word, _ in cycles})
     text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step, extra)
     cpu, memory = macro.simulate(folder, text, wave_path)
     found = splits(wave_path, cycles, codes, options.tclk, vdd)
@@ -110,4 +110,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except waves.WaveError as error:
+        sys.exit(f"trim sweep failed: {error}")

@@ -14,9 +14,9 @@ XRD3 D3 CLK DR3 DR3B VDD VSS dff
 XRWE WE CLK WER WERB VDD VSS dff
 
 * control and timing
-XCTL CLK CE WER DET WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
-XREP WLEN ACT TRIM0 TRIM1 TRIM2 RWL DET VDD VSS replica_column
-XDLY DET WER WENDN VDD VSS delay_chain
+XCTL CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
+XREP WLEN ACT RWL DET VDD VSS replica_column
+XDLY DET WER ACT TRIM0 TRIM1 TRIM2 TAPB WENDN VDD VSS delay_chain
 
 * decoders
 XPRE AR2 AR3 AR4 AR5 P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD VSS row_predecoder

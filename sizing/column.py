@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bitcell  # noqa: E402
 import kit  # noqa: E402
-from precharge import (cells, column, deck, device_sizes, edge, group_width, need, read_cell, read_path,  # noqa: E402
+from precharge import (cells, column, deck, device_sizes, edge, group_width, need, read_cell,  # noqa: E402
                        resized, size_table, smallest_passing, source)
 
 READ_SPLIT = 0.10
@@ -40,6 +40,21 @@ PASS_COUNT = len(WRITE_PASS)
 STACK_COUNT = len(STACK)
 
 
+def read_path(tag, bl, blb, mux="col_mux", driver="write_driver"):
+    """Selected mux leg 0 of bl and blb, data lines, amplifier input and write driver; other legs at VDD.
+
+    Each copy has its own <tag>preb and <tag>wren, so that copies never share an edge. The amplifier's keeper
+    bias is the bench's VMID."""
+    return [f"X{tag}mx {bl} VDD VDD VDD {blb} VDD VDD VDD SEL0 0 0 0 SELB0 VDD VDD VDD SAE {tag}preb "
+            f"{tag}dl {tag}dlb VDD 0 {mux}",
+            f"X{tag}sa {tag}dl {tag}dlb SAE SAEB {tag}op {tag}on VMID VDD 0 sense_amp",
+            f"X{tag}wd D {tag}wren {tag}dl {tag}dlb VDD 0 {driver}"]
+
+
+def keeper_bias(vdd):
+    return [f"Vmid VMID 0 {vdd / 2:g}"]
+
+
 def widths(names, width):
     return {name: width for name in names}
 
@@ -54,6 +69,7 @@ def bitline_load(corner, swing=LOAD_STEP):
     body += column("m_", "bl", "blb", {}, vdd=vdd)
     body += read_path("m_", "bl", "blb")
     body.append("Xrl m_dl VDD VDD VDD m_dlb VDD VDD VDD 0 VDD read_load")
+    body += keeper_bias(vdd)
     body += [f"Vforce bl 0 pwl(0 {vdd:g} 0.2n {vdd:g} 0.3n {vdd - swing:g})", f"Vblb blb 0 {vdd:g}",
              f"Vpreb m_preb 0 {vdd:g}", "Vwren m_wren 0 0", "Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
              "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
@@ -78,7 +94,7 @@ def read_settle(corner, candidates):
     text = read_cell("col_mux")
     body = [cells("bitcell", "precharge", "sense_amp", "write_driver", "read_load")]
     body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0",
-             "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"]
+             "Vsae SAE 0 0", f"Vsaeb SAEB 0 {vdd:g}"] + keeper_bias(vdd)
     fall = 0.5e-9 + READ_PULSE
     pulse = [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (fall - 0.05e-9, vdd), (fall + 0.05e-9, 0)]
     control = ["tran 5p 2n"]
@@ -117,7 +133,7 @@ def write_bench(corner, choices):
     pulse = [(0, 0), (start - 50e-12, 0), (start + 50e-12, vdd), (start + WRITE_PULSE - 50e-12, vdd),
              (start + WRITE_PULSE + 50e-12, 0)]
     body += ["Vd D 0 0", f"Vsel SEL0 0 {vdd:g}", "Vselb SELB0 0 0", "Vsae SAE 0 0",
-             f"Vsaeb SAEB 0 {vdd:g}"]
+             f"Vsaeb SAEB 0 {vdd:g}"] + keeper_bias(vdd)
     stop = start + WRITE_PULSE
     control = [f"tran 5p {stop + 0.1e-9:.4g}"]
     for index, (passes, stack, hold) in enumerate(choices):

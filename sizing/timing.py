@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing step of the replica column and its trim, the data-line read load, the write end and the wordline enable."""
+"""Sizing step of the replica column, the tapped delay chain, the data-line read load and the write end."""
 
 import argparse
 import math
@@ -17,11 +17,10 @@ from precharge import (BITLINE_WIRE_FF, NetlistError, cells, deck, edge, need, r
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# split that the logic from the replica trip to the wordline's fall may add at sf, the corner of the fastest cell;
-# 50 mV centres the split at code 1 between fs and sf inside the 60 to 150 mV window
+# split that the logic from the selected tap to the wordline's fall may add at sf, the corner of the fastest cell
 UNTRACKED_TARGET = 0.050
-# trim step at the corner where it is largest (the detector's swing follows the pmos threshold, largest at sf)
-STEP_TARGET = 0.045
+# tracked step of the tap chain
+STEP_RANGE = (0.035, 0.050)
 # the cell must have flipped this long before a write's wordline falls at fs
 WRITE_MARGIN = 0.15e-9
 
@@ -60,18 +59,6 @@ def read_load(current, tail, target, column_load):
     return max(0.0, current * tail / target - column_load)
 
 
-def swing(step_time, cells_count, current, unit):
-    """Effective replica swing (V) from the delay one unit capacitor adds: dt N I / C_unit."""
-    _positive(step_time=step_time, cells_count=cells_count, current=current, unit=unit)
-    return step_time * cells_count * current / unit
-
-
-def unit_capacitor(step, cells_count, read_load_total, replica_swing):
-    """Trim unit (F) whose charge gives the step on the read load: step N C_read / swing."""
-    _positive(step=step, cells_count=cells_count, read_load_total=read_load_total, replica_swing=replica_swing)
-    return step * cells_count * read_load_total / replica_swing
-
-
 def write_stages(stages, flip, fall, stage_delay, margin=WRITE_MARGIN):
     """Delay stages that leave the margin between a write's flip and its wordline's fall, from a run with stages."""
     _positive(flip=flip, fall=fall, stage_delay=stage_delay, margin=margin)
@@ -89,6 +76,18 @@ def count_instances(text, subckt):
             if len(fields) < 3:
                 raise NetlistError(f"instance without ports: {line}")
             count += 1
+    return count
+
+
+def write_stage_count(text):
+    """Delay stages of the write end (instances XW1, XW2 and so on) in the delay chain's netlist."""
+    count = 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "delay_stage" and re.fullmatch(r"XW\d+", fields[0]):
+            count += 1
+    if count == 0:
+        raise NetlistError("the delay chain has no write-end stage")
     return count
 
 
@@ -110,10 +109,10 @@ def path_body(corner, code, write=False):
     body += source("clk", "clk", edge(vdd, 1.0e-9, True))
     trim = ["VDD" if (code >> bit) & 1 else "0" for bit in range(3)]
     wer = "VDD" if write else "0"
-    body += [f"Xctl clk VDD {wer} det wendn rwl preb wlen wren sae saeb qlat act VDD 0 control",
+    body += [f"Xctl clk VDD {wer} tapb wendn rwl preb wlen wren sae saeb qlat act VDD 0 control",
              f".ic v(act)=0 v(xctl.actb)={vdd:g}",
-             f"Xrep wlen act {' '.join(trim)} rwl det VDD 0 replica_column",
-             f"Xdly det {wer} wendn VDD 0 delay_chain"]
+             "Xrep wlen act rwl det VDD 0 replica_column",
+             f"Xdly det {wer} act {' '.join(trim)} tapb wendn VDD 0 delay_chain"]
     for row in range(16):
         body += [f"Xw{row} {'VDD' if row == 0 else '0'} VDD wlen wl{row} VDD 0 wl_driver",
                  f"Cwire_est_wl{row} wl{row} 0 10f"]
@@ -125,7 +124,8 @@ def path_body(corner, code, write=False):
     body += [f"Cwire_est_bl bl 0 {BITLINE_WIRE_FF}f", f"Cwire_est_blb blb 0 {BITLINE_WIRE_FF}f",
              "Xpc bl blb preb VDD precharge",
              "Xmx bl VDD VDD VDD blb VDD VDD VDD VDD 0 0 0 0 VDD VDD VDD sae preb dl dlb VDD 0 col_mux",
-             "Xsa dl dlb sae saeb op on VDD 0 sense_amp", "Xwd 0 wren dl dlb VDD 0 write_driver",
+             "Xsa dl dlb sae saeb op on vmid VDD 0 sense_amp", f"Vmid vmid 0 {vdd / 2:g}",
+             "Xwd 0 wren dl dlb VDD 0 write_driver",
              f"Xrl dl VDD VDD VDD dlb VDD VDD VDD {wer} VDD read_load"]
     return body
 
@@ -134,9 +134,9 @@ def read_path(corner, code):
     """Edges of a read of row 0 (s, from the wordline's rise at half swing) and the split at SAE (V)."""
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    edges = {"wl": ("wl0", "rise"), "rwl": ("rwl", "rise"), "trip": ("det", "rise"), "wlen": ("wlen", "fall"),
-             "fall": ("wl0", "fall"), "sae": ("sae", "rise")}
-    control = ["tran 2p 5n"]
+    edges = {"wl": ("wl0", "rise"), "rwl": ("rwl", "rise"), "trip": ("det", "rise"), "tap": ("tapb", "fall"),
+             "wlen": ("wlen", "fall"), "fall": ("wl0", "fall"), "sae": ("sae", "rise")}
+    control = ["tran 2p 8n"]
     for name, (node, direction) in edges.items():
         control += [f"meas tran {name} when v({node})={half:.4g} {direction}=1 td=1n", f'echo "{name} = $&{name}"']
     control += ["let pair = v(blb) - v(bl)", "let data = v(dlb) - v(dl)",
@@ -150,34 +150,18 @@ def read_path(corner, code):
 
 
 def write_path(corner):
-    """Time from the wordline's rise to the cell's flip and to the wordline's fall, in a write at code 0 (s).
+    """Time from the wordline's rise to the cell's flip and to the wordline's fall, in a write (s).
 
     The flip is taken where the node that the write does not pull reaches half swing, the later of the two."""
     vdd = kit.CORNERS[corner]["vdd"]
     half = vdd / 2
-    control = ["tran 2p 5n",
+    control = ["tran 2p 6n",
                f"meas tran wl when v(wl0)={half:.4g} rise=1 td=1n", f"meas tran fall when v(wl0)={half:.4g} fall=1 td=1n",
                f"meas tran flip when v(xc0.qb)={half:.4g} rise=1 td=1n",
                'echo "wl = $&wl"', 'echo "fall = $&fall"', 'echo "flip = $&flip"']
     figures, _ = kit.run(deck("write path", corner, path_body(corner, 0, write=True), control))
     start = need(figures, "wl")
     return need(figures, "flip") - start, need(figures, "fall") - start
-
-
-def stage_delay(corner):
-    """Delay of one delay stage (s), the mean of both edges through a chain of four."""
-    vdd = kit.CORNERS[corner]["vdd"]
-    half = vdd / 2
-    body = [cells("delay_stage")]
-    body += source("in", "in", [(0, 0), (0.45e-9, 0), (0.55e-9, vdd), (2.45e-9, vdd), (2.55e-9, 0)])
-    nodes = ["in"] + [f"n{k}" for k in range(1, 5)]
-    body += [f"Xs{k} {nodes[k - 1]} {nodes[k]} VDD 0 delay_stage" for k in range(1, 5)] + ["Xload n4 nl VDD 0 delay_stage"]
-    control = ["tran 2p 4.5n"]
-    for name, node in (("a", "n1"), ("b", "n4")):
-        control += [f"meas tran {name}r when v({node})={half:.4g} rise=1", f"meas tran {name}f when v({node})={half:.4g} fall=1",
-                    f'echo "{name}r = $&{name}r"', f'echo "{name}f = $&{name}f"']
-    figures, _ = kit.run(deck("delay stage", corner, body, control))
-    return ((need(figures, "br") - need(figures, "ar")) + (need(figures, "bf") - need(figures, "af"))) / 6
 
 
 def wlen_load():
@@ -201,7 +185,7 @@ def wlen_load():
 def corner_figures(corner):
     current = bitcell.read_current(corner, read_cell("bitcell"))
     load = column.bitline_load(corner)
-    codes = {code: read_path(corner, code) for code in (0, 1)}
+    codes = {code: read_path(corner, code) for code in (0, 1, 2)}
     return corner, {"current": current, "load": load, "codes": codes}
 
 
@@ -211,55 +195,53 @@ def main():
     options = parser.parse_args()
     corners = options.corner or list(CORNERS)
 
-    replica_text = read_cell("replica_column")
-    cells_count = count_instances(replica_text, "replica_cell")
+    cells_count = count_instances(read_cell("replica_column"), "replica_cell")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(corner_figures, corners))
-        write = pool.submit(write_path, "fs") if "fs" in corners else None
-        stage = pool.submit(stage_delay, "fs") if "fs" in corners else None
-        write = write.result() if write else None
-        stage = stage.result() if stage else None
+        write = pool.submit(write_path, "fs").result() if "fs" in corners else None
 
     print(f"read path, {cells_count} replica cells, times from the wordline's rise at half swing (ps)")
-    print("corner  I_cell_uA  C_read_fF  rwl_lag  trip0  wl_fall0  trip1  split0_mV  split1_mV  step_mV  untracked_mV")
+    print("corner  I_cell_uA  C_read_fF  rwl_lag  trip  tap0  wl_fall0  tap1  tap2  split0_mV  split1_mV  step_mV  "
+          "untracked_mV  dl_ratio1")
     for corner in corners:
         r = results[corner]
-        zero, one = r["codes"][0], r["codes"][1]
+        zero, one, two = (r["codes"][code] for code in (0, 1, 2))
         r["slew"] = zero["split"] / zero["fall"]
-        r["untracked"] = split_step(r["slew"], zero["fall"] - zero["trip"])
-        r["step"] = one["split"] - zero["split"]
+        r["untracked"] = split_step(r["slew"], one["fall"] - one["tap"])
+        r["step"] = ((one["split"] - zero["split"]) + (two["split"] - one["split"])) / 2
+        r["stage"] = ((one["tap"] - zero["tap"]) + (two["tap"] - one["tap"])) / 2
         print(f"{corner:6}  {r['current'] * 1e6:9.1f}  {r['load'] * 1e15:9.1f}  {zero['rwl'] * 1e12:7.0f}  "
-              f"{zero['trip'] * 1e12:5.0f}  {zero['fall'] * 1e12:8.0f}  {one['trip'] * 1e12:5.0f}  "
-              f"{zero['split'] * 1e3:9.1f}  {one['split'] * 1e3:9.1f}  {r['step'] * 1e3:7.1f}  "
-              f"{r['untracked'] * 1e3:12.1f}")
+              f"{zero['trip'] * 1e12:4.0f}  {zero['tap'] * 1e12:4.0f}  {zero['fall'] * 1e12:8.0f}  "
+              f"{one['tap'] * 1e12:4.0f}  {two['tap'] * 1e12:4.0f}  {zero['split'] * 1e3:9.1f}  "
+              f"{one['split'] * 1e3:9.1f}  {r['step'] * 1e3:7.1f}  {r['untracked'] * 1e3:12.1f}  "
+              f"{one['dsplit'] / one['split']:9.3f}")
     early = [corner for corner in corners if results[corner]["codes"][0]["rwl"] < 0]
     if early:
         print(f"RWL rises before the wordline at {', '.join(early)}, so the replica gains a start the bitline lacks")
+    outside = [corner for corner in corners if not STEP_RANGE[0] <= results[corner]["step"] <= STEP_RANGE[1]]
+    if outside:
+        print(f"step outside {STEP_RANGE[0] * 1e3:g} to {STEP_RANGE[1] * 1e3:g} mV at {', '.join(outside)}")
     print()
 
     rows = []
     if "sf" in results:
         sf = results["sf"]
-        tail = sf["codes"][0]["fall"] - sf["codes"][0]["trip"]
+        tail = sf["codes"][1]["fall"] - sf["codes"][1]["tap"]
         present = mim_in(read_cell("read_load"), "XCDL0")
         column_only = sf["load"] - present
         wanted = read_load(sf["current"], tail, UNTRACKED_TARGET, column_only)
         rows.append(("read load per data line (fF)", wanted * 1e15, present * 1e15,
-                     f"{sf['current'] * 1e6:.1f} uA for {tail * 1e12:.0f} ps from trip to wordline fall at sf gives "
-                     f"{UNTRACKED_TARGET * 1e3:g} mV; a {mim_edge(max(wanted, 1e-15)):.1f} um square mim"))
-        step_time = sf["codes"][1]["trip"] - sf["codes"][0]["trip"]
-        unit_now = mim_in(replica_text, "XT0_0")
-        replica_swing = swing(step_time, cells_count, sf["current"], unit_now)
-        unit = unit_capacitor(STEP_TARGET, cells_count, sf["load"], replica_swing)
-        rows.append(("trim unit capacitor (fF)", unit * 1e15, unit_now * 1e15,
-                     f"{STEP_TARGET * 1e3:g} mV step at sf, replica swing {replica_swing:.2f} V over "
-                     f"{cells_count} cells; a {mim_edge(unit):.2f} um square mim"))
-    if write:
+                     f"{sf['current'] * 1e6:.1f} uA for {tail * 1e12:.0f} ps from tap to wordline fall at sf gives "
+                     f"{UNTRACKED_TARGET * 1e3:g} mV; without it the column alone ({column_only * 1e15:.0f} fF) gives "
+                     f"{sf['current'] * tail / column_only * 1e3:.0f} mV; a {mim_edge(max(wanted, 1e-15)):.1f} um "
+                     "square mim"))
+    if write and "fs" in results:
         flip, fall = write
-        present = count_instances(read_cell("delay_chain"), "delay_stage")
+        present = write_stage_count(read_cell("delay_chain"))
+        stage = results["fs"]["stage"]
         wanted = write_stages(present, flip, fall, stage)
         rows.append(("write end delay stages", max(wanted, 1), present,
-                     f"at fs and code 0 the cell flips {flip * 1e12:.0f} ps and the wordline falls {fall * 1e12:.0f} ps "
+                     f"at fs the cell flips {flip * 1e12:.0f} ps and the wordline falls {fall * 1e12:.0f} ps "
                      f"after its rise, {stage * 1e12:.0f} ps a stage, {WRITE_MARGIN * 1e12:.0f} ps of margin"))
     if rows:
         size_table(rows)

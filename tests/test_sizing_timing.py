@@ -53,24 +53,6 @@ def test_read_load_refuses_a_bad_input(bad):
         timing.read_load(**values)
 
 
-def test_swing_and_unit_capacitor_known_answer():
-    # one 40 fF unit adds 100 ps with 8 cells of 30 uA: 0.6 V of swing
-    assert timing.swing(100e-12, 8, 30e-6, 40e-15) == pytest.approx(0.6, rel=1e-9)
-    # 45 mV on a 150 fF read load over 8 cells at 0.6 V of swing needs 90 fF
-    assert timing.unit_capacitor(0.045, 8, 150e-15, 0.6) == pytest.approx(90e-15, rel=1e-9)
-
-
-def test_unit_capacitor_scales_with_step_and_swing():
-    base = timing.unit_capacitor(0.045, 8, 150e-15, 0.6)
-    assert timing.unit_capacitor(0.090, 8, 150e-15, 0.6) == pytest.approx(2 * base, rel=1e-9)
-    assert timing.unit_capacitor(0.045, 8, 150e-15, 1.2) == pytest.approx(base / 2, rel=1e-9)
-
-
-def test_unit_capacitor_refuses_a_missing_swing():
-    with pytest.raises(ValueError):
-        timing.unit_capacitor(0.045, 8, 150e-15, None)
-
-
 def test_mim_edge_known_answer():
     # 50 fF at 2 fF/um^2 is 25 um^2, a 5 um square
     assert timing.mim_edge(50e-15) == pytest.approx(5.0, rel=1e-9)
@@ -79,9 +61,9 @@ def test_mim_edge_known_answer():
 
 
 def test_mim_in_reads_the_committed_netlists():
-    # the read load's plates and the trim unit, each with its w and l
+    # the read load's plates and the replica bitline's capacitor, each with its w and l
     assert timing.mim_in(precharge.read_cell("read_load"), "XCDL0") > 50e-15
-    assert timing.mim_in(precharge.read_cell("replica_column"), "XT0_0") > 20e-15
+    assert 5e-15 < timing.mim_in(precharge.read_cell("replica_column"), "XCR") < 50e-15
 
 
 @pytest.mark.parametrize("text", [
@@ -181,11 +163,16 @@ def test_count_instances():
 
 # replica column
 
-def test_committed_replica_has_eight_cells_and_binary_trim():
+def test_committed_replica_has_no_trim():
     text = precharge.read_cell("replica_column")
-    assert timing.count_instances(text, "replica_cell") == 8
-    units = [line.split()[0] for line in text.splitlines() if "cap_mim" in line]
-    # bit k switches 2^k equal units
-    assert sorted(units) == sorted(f"XT{bit}_{unit}" for bit in range(3) for unit in range(2 ** bit))
-    edges = {line.split()[-2] for line in text.splitlines() if "cap_mim" in line}
-    assert len(edges) == 1
+    assert timing.count_instances(text, "replica_cell") >= 1
+    ports = text.splitlines()[0].split()[2:]
+    assert not [port for port in ports if port.startswith("TRIM")]
+
+
+def test_write_stage_count():
+    text = ("XS1 DET EN1 T1 VDD VSS delay_stage\nXW1 DET WER W1 VDD VSS delay_stage\n"
+            "XW2 W1 WER W2 VDD VSS delay_stage\n")
+    assert timing.write_stage_count(text) == 2
+    with pytest.raises(precharge.NetlistError):
+        timing.write_stage_count("XS1 DET EN1 T1 VDD VSS delay_stage\n")

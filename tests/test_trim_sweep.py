@@ -16,9 +16,9 @@ PERIOD_NS = 5.0
 
 
 def test_untracked_known_answer():
-    # 100 mV over a 0.5 ns pulse, tripped 0.2 ns before the fall: 40 mV
+    # 100 mV over a 0.5 ns pulse, tapped 0.2 ns before the fall: 40 mV
     assert trim_sweep.untracked(100.0, 1.0e-9, 1.3e-9, 1.5e-9) == pytest.approx(40.0, rel=1e-9)
-    # a trip at the rise leaves the whole split untracked, one just before the fall almost none
+    # a tap at the rise leaves the whole split untracked, one just before the fall almost none
     assert trim_sweep.untracked(100.0, 1.0e-9, 1.0001e-9, 1.5e-9) == pytest.approx(100.0, rel=1e-3)
     assert trim_sweep.untracked(100.0, 1.0e-9, 1.4999e-9, 1.5e-9) == pytest.approx(0.0, abs=0.1)
 
@@ -32,12 +32,12 @@ def test_untracked_refuses_edges_out_of_order():
         trim_sweep.untracked(100.0, 1.5e-9, 1.3e-9, 1.0e-9)
 
 
-@pytest.mark.parametrize("missing", ["rise", "trip", "fall"])
+@pytest.mark.parametrize("missing", ["rise", "tap", "fall"])
 def test_untracked_refuses_a_missing_edge(missing):
-    edges = {"rise": 1.0e-9, "trip": 1.3e-9, "fall": 1.5e-9}
+    edges = {"rise": 1.0e-9, "tap": 1.3e-9, "fall": 1.5e-9}
     edges[missing] = None
     with pytest.raises(waves.WaveError):
-        trim_sweep.untracked(100.0, edges["rise"], edges["trip"], edges["fall"])
+        trim_sweep.untracked(100.0, edges["rise"], edges["tap"], edges["fall"])
 
 
 def pulse(time, start, stop):
@@ -47,18 +47,18 @@ def pulse(time, start, stop):
     return VDD * (rise - fall)
 
 
-def sweep_waves(path, trip_at, drop=None):
+def sweep_waves(path, tap_at, drop=None):
     """Waveforms of the sweep's cycles: each read's wordline is up from 0.5 to 1.5 ns after its edge."""
     cycles, codes = trim_sweep.accesses()
     time = np.arange(0, (macro.START_NS + (len(cycles) + 2) * PERIOD_NS) * 1e-9, 10e-12)
-    columns = {"time": time, trim_sweep.TRIP: np.zeros_like(time)}
+    columns = {"time": time, trim_sweep.TAP: np.full_like(time, VDD)}
     for word in {word for _, word, _ in cycles}:
         columns[trim_sweep.wordline(word)] = np.zeros_like(time)
     for index, (write, word, _) in enumerate(cycles, start=1):
         edge = (macro.START_NS + index * PERIOD_NS) * 1e-9
         columns[trim_sweep.wordline(word)] += pulse(time, edge + 0.5e-9, edge + 1.5e-9)
-        if trip_at is not None:
-            columns[trim_sweep.TRIP] += pulse(time, edge + trip_at, edge + 3e-9)
+        if tap_at is not None:
+            columns[trim_sweep.TAP] -= pulse(time, edge + tap_at, edge + 3e-9)
     if drop:
         del columns[drop]
     names = list(columns)
@@ -72,27 +72,27 @@ def test_untracked_shares_of_a_known_sweep(tmp_path):
     cycles, codes = sweep_waves(path, 1.25e-9)
     found = {code: 80.0 + 10 * code for code in range(8)}
     shares = trim_sweep.untracked_shares(path, cycles, codes, PERIOD_NS, VDD, found)
-    # the trip comes a quarter of the pulse before the fall
+    # the tap falls a quarter of the pulse before the wordline does
     assert sorted(shares) == list(range(8))
     for code in range(8):
         assert shares[code] == pytest.approx(found[code] / 4, rel=0.02)
 
 
-def test_untracked_shares_without_a_trip_fails(tmp_path):
+def test_untracked_shares_without_a_tap_fails(tmp_path):
     path = tmp_path / "sweep.data"
     cycles, codes = sweep_waves(path, None)
     with pytest.raises(waves.WaveError):
         trim_sweep.untracked_shares(path, cycles, codes, PERIOD_NS, VDD, {code: 80.0 for code in range(8)})
 
 
-def test_untracked_shares_with_a_trip_after_the_wordline_fails(tmp_path):
+def test_untracked_shares_with_a_tap_after_the_wordline_fails(tmp_path):
     path = tmp_path / "sweep.data"
     cycles, codes = sweep_waves(path, 2.0e-9)
     with pytest.raises(waves.WaveError):
         trim_sweep.untracked_shares(path, cycles, codes, PERIOD_NS, VDD, {code: 80.0 for code in range(8)})
 
 
-@pytest.mark.parametrize("drop", [trim_sweep.TRIP, "v(xdut.wl1)"])
+@pytest.mark.parametrize("drop", [trim_sweep.TAP, "v(xdut.wl1)"])
 def test_untracked_shares_without_a_net_fails(tmp_path, drop):
     path = tmp_path / "sweep.data"
     cycles, codes = sweep_waves(path, 1.25e-9, drop)
