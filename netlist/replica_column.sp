@@ -16,8 +16,6 @@ X1 RBL RWL VDD VSS replica_cell
 X2 RBL RWL VDD VSS replica_cell
 X3 RBL RWL VDD VSS replica_cell
 Cwire_est_rbl RBL VSS 1f
-* mim like the read load, so the replica's share of the split is a tracked one and split(1) clears 60 mV at fs
-XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * precharge
 * on while RWL is low, so it clamps RBL through most of the RWL rise and restores it as soon as the wordline

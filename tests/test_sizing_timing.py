@@ -61,9 +61,9 @@ def test_mim_edge_known_answer():
 
 
 def test_mim_in_reads_the_committed_netlists():
-    # the read load's plates and the replica bitline's capacitor, each with its w and l
+    # the read load's plates, each with its w and l
     assert timing.mim_in(precharge.read_cell("read_load"), "XCDL0") > 50e-15
-    assert 5e-15 < timing.mim_in(precharge.read_cell("replica_column"), "XCR") < 50e-15
+    assert timing.mim_in(precharge.read_cell("read_load"), "XCDLB3") > 50e-15
 
 
 @pytest.mark.parametrize("text", [
