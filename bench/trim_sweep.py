@@ -14,6 +14,7 @@ LOW_WORD, HIGH_WORD = 0, 5
 
 # the tap mux output, which falls to end the wordline of a read, and the wordlines of the two rows read
 TAP = "v(xdut.tapb)"
+REPLICA_WORDLINE = "v(xdut.rwl)"
 
 
 def wordline(word):
@@ -81,6 +82,25 @@ def untracked_shares(path, cycles, codes, period_ns, vdd, found):
     return shares
 
 
+def replica_lags(path, cycles, period_ns, vdd):
+    """Time by which the replica wordline's rise trails the real wordline's in each access, at half swing (s)."""
+    data = waves.read(path)
+    time, half = data["time"], vdd / 2
+    for name in [REPLICA_WORDLINE] + sorted({wordline(word) for _, word, _ in cycles}):
+        if name not in data:
+            raise waves.WaveError(f"the waveforms lack {name}")
+    lags = []
+    for index, (_, word, _) in enumerate(cycles, start=1):
+        edge = (macro.START_NS + index * period_ns) * 1e-9
+        stop = edge + period_ns * 1e-9
+        real = waves.crossing(time, data[wordline(word)], half, edge, stop, True)
+        replica = waves.crossing(time, data[REPLICA_WORDLINE], half, edge, stop, True)
+        if real is None or replica is None:
+            raise waves.WaveError(f"no {'wordline' if real is None else 'replica wordline'} rise in access {index}")
+        lags.append(replica - real)
+    return lags
+
+
 def main():
     parser = macro.arguments(__doc__)
     # a read at code 7 at ss and fs outlasts a 5 ns cycle; the split does not depend on the period, since the access is
@@ -90,12 +110,13 @@ def main():
     folder, header, netlist, vdd, seed = macro.setting(options, "trim_sweep")
     cycles, codes = accesses()
     wave_path = folder / "macro.data"
-    extra = [TAP, "v(xdut.det)", "v(xdut.rwl)"] + sorted({wordline(word) for _, word, _ in cycles})
+    extra = [TAP, "v(xdut.det)", REPLICA_WORDLINE] + sorted({wordline(word) for _, word, _ in cycles})
     text, _ = macro.deck(header, netlist, cycles, options.tclk, vdd, codes, seed, wave_path, options.step, extra)
     cpu, memory = macro.simulate(folder, text, wave_path)
     found = splits(wave_path, cycles, codes, options.tclk, vdd)
     settled = splits(wave_path, cycles, codes, options.tclk, vdd, "data")
     shares = untracked_shares(wave_path, cycles, codes, options.tclk, vdd, found)
+    lags = replica_lags(wave_path, cycles, options.tclk, vdd)
     print(f"# corner {options.corner}, ngspice cpu {cpu:.1f} s, peak memory {memory:.0f} MB")
     for code in range(8):
         print(f"split{code}_mv = {found[code]:.4g}")
@@ -107,6 +128,8 @@ def main():
     print(f"step_max_mv = {max(steps):.4g}")
     # the share at code 1, the code that the macro bench applies
     print(f"untracked_mv = {shares[1]:.4g}")
+    # negative when the replica wordline rises before the real one
+    print(f"rwl_lag_min_ps = {min(lags) * 1e12:.4g}")
 
 
 if __name__ == "__main__":

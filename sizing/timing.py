@@ -17,8 +17,9 @@ from precharge import (BITLINE_WIRE_FF, NetlistError, cells, deck, edge, need, r
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# split that the logic from the selected tap to the wordline's fall may add at sf, the corner of the fastest cell
-UNTRACKED_TARGET = 0.050
+# split that the logic from the selected tap to the wordline's fall may add at sf, the corner of the fastest cell;
+# 40 mV leaves room under 150 mV at code 1 for the tracked share, which is also largest at sf
+UNTRACKED_TARGET = 0.040
 # tracked step of the tap chain
 STEP_RANGE = (0.035, 0.050)
 # the cell must have flipped this long before a write's wordline falls at fs

@@ -47,16 +47,19 @@ def pulse(time, start, stop):
     return VDD * (rise - fall)
 
 
-def sweep_waves(path, tap_at, drop=None):
+def sweep_waves(path, tap_at, drop=None, replica_at=0.5e-9):
     """Waveforms of the sweep's cycles: each read's wordline is up from 0.5 to 1.5 ns after its edge."""
     cycles, codes = trim_sweep.accesses()
     time = np.arange(0, (macro.START_NS + (len(cycles) + 2) * PERIOD_NS) * 1e-9, 10e-12)
-    columns = {"time": time, trim_sweep.TAP: np.full_like(time, VDD)}
+    columns = {"time": time, trim_sweep.TAP: np.full_like(time, VDD),
+               trim_sweep.REPLICA_WORDLINE: np.zeros_like(time)}
     for word in {word for _, word, _ in cycles}:
         columns[trim_sweep.wordline(word)] = np.zeros_like(time)
     for index, (write, word, _) in enumerate(cycles, start=1):
         edge = (macro.START_NS + index * PERIOD_NS) * 1e-9
         columns[trim_sweep.wordline(word)] += pulse(time, edge + 0.5e-9, edge + 1.5e-9)
+        lead = replica_at(index) if callable(replica_at) else replica_at
+        columns[trim_sweep.REPLICA_WORDLINE] += pulse(time, edge + lead, edge + 1.6e-9)
         if tap_at is not None:
             columns[trim_sweep.TAP] -= pulse(time, edge + tap_at, edge + 3e-9)
     if drop:
@@ -104,3 +107,27 @@ def test_untracked_shares_of_a_missing_file_fails(tmp_path):
     cycles, codes = trim_sweep.accesses()
     with pytest.raises(waves.WaveError):
         trim_sweep.untracked_shares(tmp_path / "none.data", cycles, codes, PERIOD_NS, VDD, {})
+
+
+def test_replica_lags_of_a_known_sweep(tmp_path):
+    path = tmp_path / "sweep.data"
+    # the replica wordline rises 30 ps after the real one, except 20 ps before it in the fourth access
+    cycles, _ = sweep_waves(path, 1.25e-9, replica_at=lambda index: 0.48e-9 if index == 4 else 0.53e-9)
+    lags = trim_sweep.replica_lags(path, cycles, PERIOD_NS, VDD)
+    assert len(lags) == len(cycles)
+    assert min(lags) == pytest.approx(-20e-12, abs=2e-12)
+    assert lags[3] == min(lags) and lags[0] == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_replica_lags_without_the_replica_wordline_fails(tmp_path):
+    path = tmp_path / "sweep.data"
+    cycles, _ = sweep_waves(path, 1.25e-9, trim_sweep.REPLICA_WORDLINE)
+    with pytest.raises(waves.WaveError):
+        trim_sweep.replica_lags(path, cycles, PERIOD_NS, VDD)
+
+
+def test_replica_lags_without_a_rise_fails(tmp_path):
+    path = tmp_path / "sweep.data"
+    cycles, _ = sweep_waves(path, 1.25e-9, replica_at=9e-9)
+    with pytest.raises(waves.WaveError):
+        trim_sweep.replica_lags(path, cycles, PERIOD_NS, VDD)
