@@ -2,8 +2,7 @@
 + SAE PREB DL DLB VDD VSS
 
 * read path
-* w=2 lets the data line and its read load settle to 96 percent of the bitline split 250 ps after the wordline
-* falls at sf, inside the wait before SAE
+* w=3 lets the data line and its read load settle to 99 percent of the bitline split before SAE at sf
 XR0 BL0 SELB0 RD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XR1 BL1 SELB1 RD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XR2 BL2 SELB2 RD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

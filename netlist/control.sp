@@ -43,9 +43,9 @@ XE2N E1 ACT E2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XE3N E2 TAPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XE1P WLENB ACTD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XE2P WLENB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* the selected tap raises WLENB through this device, wide for the 24 um WLEN driver
+* the selected tap raises WLENB through this device, wide for the 17 um WLEN driver
 XE3P WLENB TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* drives sixteen wordline driver inputs, 140 um of gate, and the replica wordline driver; the nmos is the wide one
+* drives sixteen wordline driver inputs, 40 um of gate, and the replica wordline driver; the nmos is the wide one
 * because the fall of WLEN is on the path that sets the split
 XE5N WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -71,7 +71,7 @@ XW3P WREN WRENN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * sense enable
 * read only, starts once the selected tap has fired and the replica wordline is down, then four inverters let the data
-* lines settle onto the frozen bitlines (96 percent of the split at sf)
+* lines settle onto the frozen bitlines (99 percent of the split at sf just before SAE)
 XG1N SET1 TAPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2N SET1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG1P G1 TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

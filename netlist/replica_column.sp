@@ -18,14 +18,14 @@ X3 RBL RWL VDD VSS replica_cell
 Cwire_est_rbl RBL VSS 1f
 
 * precharge
-* on while RWL is low, so it clamps RBL through most of the RWL rise and restores it as soon as the wordline
-* ends; DET then floats high until ACT falls, which holds the end of the access
+* off for the whole access, so RBL starts to fall as soon as RWL passes the cells' threshold, as a bitline does,
+* and DET stays high until ACT falls, which holds the end of the access
 XPR RBL ACT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detector
 * DET is held low while ACT is low and pulled up once RBL has fallen a pmos threshold; with no pull-down to
-* fight in the access it trips at that level, and it stays up until ACT falls; the pmos is 2 um so DET rises in
-* about 40 ps at sf into the read and write gates
+* fight in the access it trips at that level, and it stays up until ACT falls; DET drives the first stage,
+* the write stage and the first tap of the mux
 XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN DET ACTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAN ACTN ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
