@@ -193,3 +193,87 @@ The first drawn row, with its nets channel-routed, had more than 40 mV of system
 extracted netlist. A mirror-symmetric two-by-two common-centroid pair brought it to 9.5 mV at tt,
 against 8 mV, and a later decision gave no better. The row's wiring adds about 1.2 pF, which also
 raises the row's energy (1.97 pJ extracted against 0.72 pJ on the schematic).
+
+Idle delay against offset
+-------------------------
+The latch decided at a preamplifier gain of about 1.2, so a 10 mV shift in a latch device read as
+about 8 mV at the input, and a faster PMOS latch raised the offset sigma to 11.9 mV at fs. The input
+pair keeps its gate area but is shorter and wider (16/0.25), with 16 um tails. The same shift then
+reads as 1.6 to 5.4 mV, the idle delay is at most 235 ps and the offset sigma at most 6.2 mV
+(sense-idle and offset benches, 30 samples, schematic).
+
+Header charge held the decision
+-------------------------------
+The floating header node fed the winning output through the cross-coupled PMOS, and 80 to 100 mV of
+the last decision was left at ss. A 0.42 um NMOS on EQ now pulls the header node to ground while
+the outputs equalize, and the nominal residual at ss went from -82 to -2 mV.
+
+Slow preamplifier reset
+-----------------------
+With the wider pair, FN and FP were only half reset after 2 ns at ss through 0.42 um devices, and the
+latch inputs held the last decision (-8 mV). The reset devices are now 1 um, with 2 um in their
+shared switch, giving -0.2 mV.
+
+Narrow transmission gate
+------------------------
+A 1 um NMOS half left 222 mV of residual at ss. It stays at 2 um.
+
+Asymmetric enable link
+----------------------
+One SAEB link in the drawn row ran beside FN and OUTP for 3.8 um with no match on the FP and OUTN
+side. Both links now run to the equalizer channel, which cut the extra coupling on FN against FP
+from 0.31 to 0.04 fF.
+
+Enable wiring in the drawn row
+------------------------------
+The drawn SAE and SAEB nets carry 90 and 86 fF of wire, against the 10 fF the schematic estimated.
+On the extracted row at ss the 100 mV decision does not finish within the SAE pulse, LEN falls
+340 ps after SAE instead of 150 ps, and VMID is kicked to 1.26 V, so every sample decides the same
+way with 140 to 327 mV of residual. At tt, ff, sf and fs the extracted offset sigma is 14.5 to
+19.3 mV against 8 mV. Three attempts are recorded in ``signoff/pending``. The row is open, and the
+macro still simulates the schematic row.
+
+Drawing errors from the wider devices
+-------------------------------------
+Hold-capacitor fingers narrowed to 0.5 um beside 4 um neighbours broke poly.4, so the capacitor is
+drawn as one 16/0.25 device. The first amplifier row sat more than 15 um from a substrate tap
+(LU.2), so a second tap row was added above it.
+
+Precharge sizing and the nine-port amplifier
+--------------------------------------------
+The restore bench instantiated the amplifier with eight ports after the keeper added VMID, and
+ngspice stopped. Each copy now gets its own divider of the row's resistors on VMID.
+
+Restore slowest at ss
+---------------------
+The precharge step swept only fs, but the restore is slower at ss (886 ps against 591 ps for a
+0.6 um pull-up), and its transient ended before a 0.42 um pull-up restored, so the failed measure
+stopped the sweep. The step sweeps fs and ss with a transient twice the 1.2 ns budget.
+
+Wordline driver step out of step with its netlist
+-------------------------------------------------
+After the 1.2 um access cell the sizing step picked a 3/4.5 um driver while the netlist still held
+4/6, and its cost left out the WLEN gate at all 16 rows. Both are fixed, and the driver is 3/4.5 um
+with a 1.26 um WLEN PMOS.
+
+Slower registers against the decode targets
+-------------------------------------------
+Minimum register pass gates and Q driver pushed the predecoder and column-select steps past their
+targets. The targets were set again from the measured margins to WLEN and WREN, which the slower
+registers still clear.
+
+Shared write foot
+-----------------
+A foot device shared by the four write drivers was left tied to the data line pulled low and was
+charged back from it after every write, which added 33 fJ to the sense row against 23 fJ saved. It
+was withdrawn.
+
+Read pass deselected in writes
+------------------------------
+Turning the read pass off during writes barely changed the flip time, but the high data line sagged
+to 58 percent of the supply at fs, and the precharge had to put that back. It was withdrawn.
+
+Minimum output latch driver
+---------------------------
+A minimum Q driver saved 19 fJ a read, but its 500 ps edge at ss left the last read short of the
+settle level at 250 MHz. It was reverted to 0.84 um.
