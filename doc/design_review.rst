@@ -28,7 +28,7 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        replica cell stacks, and the replica bitline carries a dummy copy of the read load.
        Targets: split at code 0 of 30 to 70 mV, step of 20 to 35 mV.
      - ``make trim-sweep`` and the ``trim`` bench (split for each code), and the split row of the
-       macro bench, which still misses at ss and sf.
+       macro bench, met at code 1 at every corner.
    * - R2
      - serious
      - The kit's sf section makes the NMOS fast and the PMOS slow, and fs the reverse. A corner set
@@ -44,8 +44,8 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
      - A wide NMOS half sized from the ss, -40 C threshold at a source bias of VDD/2, with its
        capacitance counted in C_L. The offset bench prints the residual after an opposite decision
        and the shortest reset.
-     - The project's residual row (10 mV, every corner). The planted fault that removes the NMOS
-       half is pending (``faults``).
+     - The project's residual row (10 mV, every corner, 30 samples), which the planted fault that
+       removes the NMOS half must fail at ss.
    * - R4
      - serious
      - With transparent input latches, a new address reaches the open row at 250 MHz at ss, and the
@@ -76,9 +76,8 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        measured from VDD/2 is wrong and depends on the idle time.
      - A clocked header on the latch PMOS pair, off while SAE is low. The first delay term starts
        from the measured rest level.
-     - The first-delay-term test at tt and ff after 4 ns and 320 ns resets (two ff cases are listed
-       misses, ``t1_ff_half_tail``), and the macro bench's output levels at each rising SAE, which show
-       the outputs resting above mid-rail (``mid_rail_keeper``).
+     - The first-delay-term test at tt and ff after 4 ns and 320 ns resets, and the macro bench's
+       output levels at each rising SAE, held by the rest_error row.
    * - R8
      - serious
      - About 2,400 kit MOSFETs with their internal nodes make a 480 ns run of the whole macro cost
@@ -111,7 +110,7 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        own mismatch can decide.
      - The amplifier is benched with both outputs started at VDD and at VSS, at every corner, and
        held to the offset and delay limits.
-     - The sense-idle bench and its four rows at every corner, which still miss (``mid_rail_keeper``).
+     - The sense-idle bench and its four rows at every corner with 30 samples.
    * - T1
      - serious
      - First cut, measured. The detector fired with the real wordline, before the bitline moved, so
@@ -184,8 +183,9 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
      - Revised plan, by reading. A rest level near V_on could make the first delay term meaningless.
      - The sign of V_rest - V_on is checked at every corner, and the first-delay-term function
        refuses a rest level at or below V_on.
-     - The first-delay-term tests (the ff cases are listed misses, ``t1_ff_half_tail``) and the
-       sizing step of the amplifier.
+     - The amplifier's sizing step, which prints V_rest - V_on at every corner and stops where it is
+       not positive, the first-delay-term tests at tt and ff, and the test of the function's
+       refusal.
    * - U5
      - serious
      - Revised plan, by reading. The data line trailed the bitline by 85 mV at a 100 mV split at sf.

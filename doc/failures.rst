@@ -277,3 +277,50 @@ Minimum output latch driver
 ---------------------------
 A minimum Q driver saved 19 fJ a read, but its 500 ps edge at ss left the last read short of the
 settle level at 250 MHz. It was reverted to 0.84 um.
+
+Mirror reference headroom
+-------------------------
+A PMOS diode over a replica cell stack carried only 0.58 to 0.70 of the cell current at ss and
+-40 C, for 2/0.5 and 8/0.5 diodes, because its gate-source drop left the access device in triode. The
+capacitor trim that replaced it is not what the specification asks for, since the code must select a
+tap of the delay chain. Each tap stage now discharges its node through a scaled replica cell stack of
+its own, with its pull-down switched by the tap before it, and a stage runs only while the code is at
+or above its number.
+
+Tap step follows the trip level
+-------------------------------
+Each step at sf is about twice the step at fs (39.9 to 59.4 mV against 21.4 to 26.1 mV, trim bench,
+schematic), because the stage's node falls from VDD to its inverter's switching point, and VDD less
+that point is 1.11 V at sf and 0.63 V at fs. A mirrored NMOS starver gave a ratio over the corners of
+about 2.5, a stack above the switch 2.1, and a stack switched in the pull-down with a PMOS-heavy
+inverter 1.7 in a stage bench and 2.2 in the macro. The step rows are open.
+
+Read-load kick after a write
+----------------------------
+The read load's plate floats during writes, and it was opened while the data line still sat about
+0.1 V below VDD after the dummy read, so the plate ended 0.13 to 0.2 V above VDD. Reconnecting it at
+the first read after the writes kicked the two data lines down by unequal amounts, which left 19 to
+43 mV against the read on the bitline pair at ss, and one read split only 21 mV. The data-line
+precharge was widened to 2 um with a 1 um equalizer, so the kick is common-mode and that read now
+splits 100 to 111 mV.
+
+Amplifier kickback through the isolation
+----------------------------------------
+SAE turns on the amplifier tail before the isolation PMOS is off, and the kickback takes the
+data-line split at the SAE crossing from 117 to 86 mV at sf, a ratio of 0.77 to 0.89 against 0.9.
+Widening the read pass and isolation from 2 to 3 um raised tt from 0.89 to 0.93 and did not help sf.
+The isolation needs an enable ahead of the tail. Open.
+
+Outputs below mid-rail at ff in the macro
+-----------------------------------------
+In the whole macro at ff the outputs' common level at the rising SAE is 52 to 111 mV below VDD/2 at
+200 MHz, although the row's own bench at ff gives 27 to 35 mV above it. The cause is not found yet.
+Open.
+
+Energy per access after the redesign
+------------------------------------
+The redesign brought a read at tt from 7.75 to 4.37 pJ and a write from 6.43 to 3.28 pJ
+(``make energy CORNER=tt``, schematic), against 2.5 pJ. The periphery came down first (registers
+0.76 to 0.24 pJ, wordline drivers 0.60 to 0.26 pJ, no wordline copy), then the replica column
+(0.99 to 0.14 pJ). The sense row rose from 0.72 to 1.18 pJ when its pair and tails were widened to
+meet the idle delay, and control still drives about 270 fF of enables. The row is open.
