@@ -225,7 +225,7 @@ runs at most five at once.
 | Macro, 200 MHz, tt / ss / ff / sf / fs | 445 / 519 / 486 / 870 / 417 | 2,092 to 2,095 |
 | Macro, 250 MHz, tt / ss / ff / sf / fs | 375 / 467 / 446 / 850 / 409 | 2,091 to 2,093 |
 | Trim sweep, tt / ss / ff / sf / fs | 107 / 213 / 109 / 362 / 136 | 2,084 to 2,085 |
-| Energy bench at tt | @@ECPU@@ | @@EMEM@@ |
+| Energy bench at tt | 575 | 2,103 |
 | Offset, sense-idle and noise-margin decks | a few seconds a sample | |
 | Unit tests | 83 | |
 | Whole CI run (`.ci/run` on a fresh clone, 8 cores) | @@CI@@ | |
