@@ -324,3 +324,9 @@ The redesign brought a read at tt from 7.75 to 4.37 pJ and a write from 6.43 to 
 0.76 to 0.24 pJ, wordline drivers 0.60 to 0.26 pJ, no wordline copy), then the replica column
 (0.99 to 0.14 pJ). The sense row rose from 0.72 to 1.18 pJ when its pair and tails were widened to
 meet the idle delay, and control still drives about 270 fF of enables. The row is open.
+
+Idle delay after the mux was widened
+------------------------------------
+The amplifier's first decision after an idle from VDD took at most 235 ps at ss with the column
+mux's 2 um read pass and isolation. Once they were widened to 3 um for the data-line ratio, one of
+30 samples at ss took 250.1 ps against 250 ps (sense-idle bench, schematic). The row is open.

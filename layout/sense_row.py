@@ -9,11 +9,11 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 
 # mux sizes, width and length, as in netlist/col_mux.sp
-MUX_READ = (2.0, 0.15)
-MUX_ISOLATION = (2.0, 0.15)
+MUX_READ = (3.0, 0.15)
+MUX_ISOLATION = (3.0, 0.15)
 MUX_WRITE = (1.0, 0.15)
-MUX_PRECHARGE = (0.84, 0.15)
-MUX_EQUALIZE = (0.42, 0.15)
+MUX_PRECHARGE = (2.0, 0.15)
+MUX_EQUALIZE = (1.0, 0.15)
 
 # amplifier sizes of one finger, as in netlist/sense_amp.sp (the pair, tails and hold fingers share one width)
 PAIR_FINGER = (4.0, 0.25)

@@ -151,15 +151,17 @@ about 65 fF. The sense row's 16 um tails and its header reset make it the larges
 the precharge restores the unselected bitlines, which droop 0.7 to 0.8 V in the 0.68 ns the
 wordline is up. The energy row is open.
 
-The sense row as drawn (`make layout`, 98.9 x 76.6 um) passes DRC in the kit's KLayout deck and
+The sense row as drawn (`make layout`, 98.9 x 78.6 um) passes DRC in the kit's KLayout deck and
 Magic's rules and matches its schematic in LVS (`signoff run signoff/sense_row.toml`). Its extracted
-figures, with capacitance-only extraction, are from `signoff sim signoff/sense_row.toml offset` with
-10 samples at tt and ss, 30 samples at the other corners on the row before its last link change, and
-from the `sense_rest` bench.
+figures, with capacitance-only extraction, are from `signoff run signoff/sense_row.toml` at tt (30
+samples, the row as now drawn, with the mux's 3 um read pass), from `signoff sim
+signoff/sense_row.toml offset` with 10 samples at ss and 30 samples at ff, sf and fs on the row
+before its last two changes (its output links and the mux widths), and from the `sense_rest` bench
+on that earlier row.
 
 | Extracted row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma (mV) | 8 | 14.5 (16.0 before) | does not decide | 19.3 | 16.8 | 18.6 | missed |
+| Offset sigma (mV) | 8 | 16.4 | does not decide | 19.3 | 16.8 | 18.6 | missed |
 | Outputs' common level from VDD/2, 200 and 250 MHz (mV) | 100 | +26 to +32 | -74 to +179 | +40 to +49 | +63 to +78 | -8 to +1 | missed at ss |
 
 The drawn SAE and SAEB nets carry 90 and 86 fF of wire, against the 10 fF that the schematic
