@@ -330,3 +330,10 @@ Idle delay after the mux was widened
 The amplifier's first decision after an idle from VDD took at most 235 ps at ss with the column
 mux's 2 um read pass and isolation. Once they were widened to 3 um for the data-line ratio, one of
 30 samples at ss took 250.1 ps against 250 ps (sense-idle bench, schematic). The row is open.
+
+Drawn mux out of step with its schematic
+----------------------------------------
+The column mux's read pass, isolation and data-line precharge were widened in the netlist while the
+layout script still drew the old widths, and LVS on the drawn row failed in CI (3 um against 2 um),
+which also left the crossed-pair fault with nothing to turn from pass to fail. The script's mux sizes
+now follow the netlist, and the row passes DRC and LVS again.

@@ -230,7 +230,7 @@ runs at most five at once.
 | Energy bench at tt | 575 | 2,103 |
 | Offset, sense-idle and noise-margin decks | a few seconds a sample | |
 | Unit tests | 83 | |
-| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | @@CI@@ | |
+| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | about 1,800 s of wall time (23:54 to 00:24 UTC), of which 1,346 s in the macro's rows and 74 s in the sense row's; that run failed on the sense row's LVS, mended since | |
 
 ## Verification
 
