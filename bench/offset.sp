@@ -85,7 +85,7 @@ Cblb12 blb12 0 30f
 
 XDUT bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb preb
++ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb sae preb
 + dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd 0 sense_row
 
 * write driver of bit 0 with wren low: pull-down junctions and the headed hold pair

@@ -1,5 +1,5 @@
 .subckt col_mux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
-+ SAE PREB DL DLB VDD VSS
++ ISO PREB DL DLB VDD VSS
 
 * read path
 * w=3 lets the data line and its read load settle to 99 percent of the bitline split before SAE at sf
@@ -12,9 +12,9 @@ XRB1 BLB1 SELB1 RDB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XRB2 BLB2 SELB2 RDB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRB3 BLB3 SELB3 RDB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* isolation, off once SAE rises so the amplifier decides on the settled charge, as wide as the read pass it is in series with
-XI RD SAE DL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XIB RDB SAE DLB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* isolation, off once ISO rises so the amplifier decides on the settled charge, as wide as the read pass it is in series with
+XI RD ISO DL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XIB RDB ISO DLB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * write path
 * nmos passes the low level that the write drivers pull

@@ -69,7 +69,7 @@ XRL DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 WER VDD read_load
 * sense row
 XSR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SAE SAEB PREB
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SAE SAEB SAE PREB
 + DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 OUTP0 OUTP1 OUTP2 OUTP3 OUTN0 OUTN1 OUTN2 OUTN3 VDD VSS sense_row
 
 * write drivers
