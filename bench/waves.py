@@ -95,6 +95,24 @@ def split(waves, moment, word, data, bit, lines="bitline"):
     return (difference if (data >> bit) & 1 else -difference) * 1e3
 
 
+def rest(waves, bit, start, stop, vdd):
+    """Common level and difference of one amplifier's outputs where SAE first rises through VDD/10 in [start, stop].
+
+    The latch tail conducts well before SAE reaches VDD/2 at the fast corners, so the outputs are
+    taken at the start of the edge, as the sense row's own rest bench takes them.
+    """
+    time = waves["time"]
+    for name in ("v(xdut.sae)", f"v(xdut.outp{bit})", f"v(xdut.outn{bit})"):
+        if name not in waves:
+            raise WaveError(f"the waveforms lack {name}")
+    moment = crossing(time, waves["v(xdut.sae)"], 0.1 * vdd, start, stop, True)
+    if moment is None:
+        raise WaveError(f"SAE does not rise in [{start:.3e}, {stop:.3e}]")
+    outp = sample(time, waves[f"v(xdut.outp{bit})"], moment)
+    outn = sample(time, waves[f"v(xdut.outn{bit})"], moment)
+    return (outp + outn) / 2, abs(outp - outn)
+
+
 def judge(path, accesses, period_ns, start_ns, vdd):
     """Figures of the whole-macro run. accesses are (write, word, data) from cycle 1 on; cycle 0 is the dummy."""
     waves = read(path)
@@ -159,11 +177,10 @@ def judge(path, accesses, period_ns, start_ns, vdd):
             if sense is None:
                 figures.append(("split_mv", 0.0))
                 continue
-            outp = sample(time, waves[f"v(xdut.outp{bit})"], sense)
-            outn = sample(time, waves[f"v(xdut.outn{bit})"], sense)
-            figures.append(("rest_v", (outp + outn) / 2))
-            figures.append(("rest_error_mv", abs((outp + outn) / 2 - half) * 1e3))
-            figures.append(("rest_difference_mv", abs(outp - outn) * 1e3))
+            level, difference = rest(waves, bit, edge, following, vdd)
+            figures.append(("rest_v", level))
+            figures.append(("rest_error_mv", abs(level - half) * 1e3))
+            figures.append(("rest_difference_mv", difference * 1e3))
             bitline = split(waves, sense, word, data, bit)
             dataline = split(waves, sense, word, data, bit, "data")
             figures.append(("split_mv", bitline))

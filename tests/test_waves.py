@@ -118,3 +118,35 @@ def test_kick_is_the_highest_bitline_above_the_supply():
         waves.kick({"time": time, "v(xdut.dl0)": np.full(5, 1.8)}, 0, 2e-9, 1.8)
     with pytest.raises(waves.WaveError):
         waves.kick(data, 3e-9, 4e-9, 1.8)
+
+
+def rest_waves(outp_rest, outn_rest):
+    # sae rises from 1 ns over 200 ps, and the outputs dip together from 1.04 ns as the tail fires
+    time = np.linspace(0, 3e-9, 3001)
+    sae = np.clip((time - 1e-9) / 0.2e-9, 0, 1) * 1.8
+    dip = np.clip((time - 1.04e-9) / 0.1e-9, 0, 1) * 0.3
+    return {"time": time, "v(xdut.sae)": sae,
+            "v(xdut.outp0)": outp_rest - dip, "v(xdut.outn0)": outn_rest - dip}
+
+
+def test_rest_is_taken_where_sae_starts_to_rise():
+    level, difference = waves.rest(rest_waves(1.0, 0.9), 0, 0, 3e-9, 1.8)
+    # sae passes 0.18 V at 1.02 ns, before the dip starts at 1.04 ns
+    assert level == pytest.approx(0.95, abs=1e-4)
+    assert difference == pytest.approx(0.1, abs=1e-4)
+    level, difference = waves.rest(rest_waves(0.9, 1.0), 0, 0, 3e-9, 1.8)
+    assert level == pytest.approx(0.95, abs=1e-4)
+    assert difference == pytest.approx(0.1, abs=1e-4)
+
+
+def test_rest_ignores_a_falling_sae_and_needs_its_nets():
+    falling = rest_waves(1.0, 1.0)
+    falling["v(xdut.sae)"] = 1.8 - falling["v(xdut.sae)"]
+    with pytest.raises(waves.WaveError):
+        waves.rest(falling, 0, 0, 3e-9, 1.8)
+    with pytest.raises(waves.WaveError):
+        waves.rest(rest_waves(1.0, 1.0), 0, 1.5e-9, 3e-9, 1.8)
+    missing = rest_waves(1.0, 1.0)
+    del missing["v(xdut.outn0)"]
+    with pytest.raises(waves.WaveError):
+        waves.rest(missing, 0, 0, 3e-9, 1.8)
