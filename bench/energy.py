@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import kit  # noqa: E402
 import macro  # noqa: E402
 import waves  # noqa: E402
 
@@ -256,8 +255,6 @@ def table(energies, totals):
 def main():
     parser = macro.arguments("Whole-macro pattern with the supply split by block.")
     options = parser.parse_args()
-    if options.corner not in kit.CORNERS:
-        sys.exit(f"unknown corner {options.corner!r}; the corners are {', '.join(kit.CORNERS)}")
     if not TOP.exists():
         sys.exit(f"{TOP} is missing")
     try:

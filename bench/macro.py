@@ -137,10 +137,14 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
     return "\n".join(lines) + "\n", "active" if active else "idle"
 
 
-def standalone(corner, folder):
-    """Header and leaf netlist for a run outside signoff, from the committed netlists."""
+def known_corner(corner):
+    """Stops the bench on a corner that the kit's table does not have."""
     if corner not in kit.CORNERS:
         sys.exit(f"unknown corner '{corner}'; the corners are {', '.join(kit.CORNERS)}")
+
+
+def standalone(corner, folder):
+    """Header and leaf netlist for a run outside signoff, from the committed netlists."""
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     netlist = folder / "cells.spice"
@@ -161,9 +165,12 @@ def arguments(description):
 
 def setting(options, name):
     """Run folder, model header, leaf netlist, supply and seed, from signoff's environment or the options."""
+    inside = bool(os.environ.get("SIGNOFF_HEADER"))
+    if not inside:
+        known_corner(options.corner)
     folder = Path(options.folder or f"build/{name}/{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
+    if inside:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:

@@ -153,3 +153,4 @@ def test_bench_stops_on_an_unknown_corner():
     assert result.returncode != 0
     assert "unknown corner" in result.stderr
     assert "pJ" not in result.stdout
+    assert not (ROOT / "build" / "energy" / "nokit").exists()

@@ -46,7 +46,13 @@ def test_trim_sweep_reads_each_code_once():
     assert reads == list(range(8))
 
 
-def test_unknown_corner_stops(tmp_path):
+def test_unknown_corner_stops(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    options = macro.arguments("test").parse_args(["--corner", "nokit", "--folder", str(tmp_path / "run")])
     with pytest.raises(SystemExit, match="unknown corner 'nokit'"):
-        macro.standalone("nokit", tmp_path)
-    assert not (tmp_path / "header.spice").exists()
+        macro.setting(options, "macro")
+    assert not (tmp_path / "run").exists()
+
+
+def test_known_corner_passes():
+    macro.known_corner("fs")
