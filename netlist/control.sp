@@ -1,4 +1,4 @@
-.subckt control CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS
+.subckt control CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB ISO QLAT ACT VDD VSS
 
 * clock edge pulse
 * five slow inverters give a set pulse of about 380 ps at tt and 450 ps at fs, wide enough for the latch
@@ -46,20 +46,22 @@ XE2P WLENB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * the selected tap raises WLENB through this device, wide for the 17 um WLEN driver
 XE3P WLENB TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * drives sixteen wordline driver inputs, 40 um of gate, and the replica wordline driver; the nmos is the wide one
-* because the fall of WLEN is on the path that sets the split
+* because the fall of WLEN is on the path that sets the split, and the pmos only starts the wordline
 XE5N WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge off while the access, any wordline (by the replica wordline) or QLAT is on
 XP1N PREBB ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2N PREBB RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP3N PREBB QLAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1P PREBB ACT P1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XP2P P1 RWL P2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XP3P P2 QLAT VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* drives the gates of sixteen precharge blocks and four data line precharges
-XP4N PREB PREBB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP4P PREB PREBB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* stack at 1.26 um, PREB falls about 40 ps later at tt and the restore still has over 2 ns of a 5 ns cycle
+XP1P PREBB ACT P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP2P P1 RWL P2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP3P P2 QLAT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* drives the gates of sixteen precharge blocks and four data line precharges, about 45 fF; half the first
+* width, since the load sets this stage's energy and the edge has slack on both sides
+XP4N PREB PREBB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP4P PREB PREBB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * write enable
 XW1N WRENN WLEN W1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -74,15 +76,24 @@ XW3P WREN WRENN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * lines settle onto the frozen bitlines (99 percent of the split at sf just before SAE)
 XG1N SET1 TAPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2N SET1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG1P G1 TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XG2P SET1 RWL G1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XH1N SET2 SET1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XH1P SET2 SET1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pmos stack at 1.68 um so set1 still rises on time with the isolation branch on set2
+XG1P G1 TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XG2P SET1 RWL G1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1/2 um, drives the isolation driver as well as the next stage
+XH1N SET2 SET1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1P SET2 SET1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* isolation enable
+* branches two stages ahead of SAE, so the mux isolation is off before the amplifier tail conducts and the
+* tail's kickback stays on the data lines; eight 3 um isolation gates, about 28 fF, reach VDD less 0.5 V at
+* least 34 ps before SAE reaches 0.5 V (at sf, 51 ps at tt)
+XI1N ISO SET2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XI1P ISO SET2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XH2N SET3 SET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH2P SET3 SET2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH3N SAEN SET3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH3P SAEN SET3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives four amplifiers and eight isolation gates
+* drives four amplifiers, about 105 fF with the SAEB and QLAT stages; kept at 4/8 um for the drawn row's
+* 90 fF of SAE wire
 XA3N SAE SAEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA3P SAE SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA4N SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
