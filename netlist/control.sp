@@ -1,4 +1,4 @@
-.subckt control CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB ISO QLAT ACT VDD VSS
+.subckt control CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS
 
 * clock edge pulse
 * five slow inverters give a set pulse of about 380 ps at tt and 450 ps at fs, wide enough for the latch
@@ -54,7 +54,7 @@ XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XP1N PREBB ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2N PREBB RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP3N PREBB QLAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* stack at 1.26 um, PREB falls about 40 ps later at tt and the restore still has over 2 ns of a 5 ns cycle
+* stack at 1.26 um, PREB falls about 20 ps later at tt and the restore keeps over 2 ns of a 5 ns cycle
 XP1P PREBB ACT P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XP2P P1 RWL P2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XP3P P2 QLAT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -76,18 +76,10 @@ XW3P WREN WRENN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * lines settle onto the frozen bitlines (99 percent of the split at sf just before SAE)
 XG1N SET1 TAPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2N SET1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pmos stack at 1.68 um so set1 still rises on time with the isolation branch on set2
-XG1P G1 TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XG2P SET1 RWL G1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* 1/2 um, drives the isolation driver as well as the next stage
-XH1N SET2 SET1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XH1P SET2 SET1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* isolation enable
-* branches two stages ahead of SAE, so the mux isolation is off before the amplifier tail conducts and the
-* tail's kickback stays on the data lines; eight 3 um isolation gates, about 28 fF, reach VDD less 0.5 V at
-* least 34 ps before SAE reaches 0.5 V (at sf, 51 ps at tt)
-XI1N ISO SET2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XI1P ISO SET2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XG1P G1 TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG2P SET1 RWL G1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH1N SET2 SET1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH1P SET2 SET1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH2N SET3 SET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH2P SET3 SET2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH3N SAEN SET3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

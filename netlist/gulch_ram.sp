@@ -14,7 +14,7 @@ XRD3 D3 CLK DR3 DR3B VDD VSS dff
 XRWE WE CLK WER WERB VDD VSS dff
 
 * control and timing
-XCTL CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB ISO QLAT ACT VDD VSS control
+XCTL CLK CE WER TAPB WENDN RWL PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control
 XREP WLEN ACT RWL DET VDD VSS replica_column
 XDLY DET WER ACT TRIM0 TRIM1 TRIM2 TAPB WENDN VDD VSS delay_chain
 
@@ -67,9 +67,12 @@ XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 XRL DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 WER VDD read_load
 
 * sense row
+* ISO is tied low, so the mux isolation conducts through the decision. Switching it off ahead of the
+* amplifier's tail left the tail's kickback on the isolated data lines alone, which lowered the data-line split
+* at SAE, and it cost the isolation gates' charge in every read.
 XSR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SAE SAEB ISO PREB
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SAE SAEB VSS PREB
 + DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 OUTP0 OUTP1 OUTP2 OUTP3 OUTN0 OUTN1 OUTN2 OUTN3 VDD VSS sense_row
 
 * write drivers

@@ -874,7 +874,7 @@ def decode_margin(corner):
     # TAP stands in for the delay chain and ends each access, so the control's own latch closes
     body += [f"Vce ce VSS {vdd}", "Vwer wer VSS 0", "Vtap7 tap7 VSS 0",
              f"Vtap tap VSS pwl(0 0 2.5n 0 2.6n {vdd} 3.2n {vdd} 3.3n 0 7.5n 0 7.6n {vdd} 8.2n {vdd} 8.3n 0)",
-             "XCTL clk ce wer tap tap7 WLR PREB WLEN WREN SAE SAEB ISO QLAT ACT VDD VSS control",
+             "XCTL clk ce wer tap tap7 WLR PREB WLEN WREN SAE SAEB QLAT ACT VDD VSS control",
              "XWLR VDD VDD WLEN WLR VDD VSS wl_driver", "Cwire_est_wlr WLR VSS 100f",
              "XR2 a2 clk q2 q2b VDD VSS dff", "XR3 VSS clk q3 q3b VDD VSS dff", "XR4 a4 clk q4 q4b VDD VSS dff",
              "XR5 VSS clk q5 q5b VDD VSS dff",

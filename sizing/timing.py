@@ -110,7 +110,7 @@ def path_body(corner, code, write=False):
     body += source("clk", "clk", edge(vdd, 1.0e-9, True))
     trim = ["VDD" if (code >> bit) & 1 else "0" for bit in range(3)]
     wer = "VDD" if write else "0"
-    body += [f"Xctl clk VDD {wer} tapb wendn rwl preb wlen wren sae saeb iso qlat act VDD 0 control",
+    body += [f"Xctl clk VDD {wer} tapb wendn rwl preb wlen wren sae saeb qlat act VDD 0 control",
              f".ic v(act)=0 v(xctl.actb)={vdd:g}",
              "Xrep wlen act rwl det VDD 0 replica_column",
              f"Xdly det {wer} act {' '.join(trim)} tapb wendn VDD 0 delay_chain"]
@@ -124,7 +124,7 @@ def path_body(corner, code, write=False):
                                   for row in range(16)))
     body += [f"Cwire_est_bl bl 0 {BITLINE_WIRE_FF}f", f"Cwire_est_blb blb 0 {BITLINE_WIRE_FF}f",
              "Xpc bl blb preb VDD precharge",
-             "Xmx bl VDD VDD VDD blb VDD VDD VDD VDD 0 0 0 0 VDD VDD VDD iso preb dl dlb VDD 0 col_mux",
+             "Xmx bl VDD VDD VDD blb VDD VDD VDD VDD 0 0 0 0 VDD VDD VDD sae preb dl dlb VDD 0 col_mux",
              "Xsa dl dlb sae saeb op on vmid VDD 0 sense_amp", f"Vmid vmid 0 {vdd / 2:g}",
              "Xwd 0 wren dl dlb VDD 0 write_driver",
              f"Xrl dl VDD VDD VDD dlb VDD VDD VDD {wer} VDD read_load"]
