@@ -46,17 +46,18 @@ XE2P WLENB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * the selected tap raises WLENB through this device, wide for the 17 um WLEN driver
 XE3P WLENB TAPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * drives sixteen wordline driver inputs, 40 um of gate, and the replica wordline driver; the nmos is the wide one
-* because the fall of WLEN is on the path that sets the split, and the pmos only starts the wordline
+* because the fall of WLEN is on the path that sets the split
 XE5N WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE5P WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * precharge off while the access, any wordline (by the replica wordline) or QLAT is on
 XP1N PREBB ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2N PREBB RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP3N PREBB QLAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* stack at 1.26 um, PREB falls about 20 ps later at tt and the restore keeps over 2 ns of a 5 ns cycle
+* act and qlat devices at 1.26 um, PREB falls about 20 ps later at tt and the restore keeps over 2 ns of a 5 ns cycle
 XP1P PREBB ACT P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XP2P P1 RWL P2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* the rwl device keeps its first width, because rwl's load sets when the replica wordline rises
+XP2P P1 RWL P2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XP3P P2 QLAT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * drives the gates of sixteen precharge blocks and four data line precharges, about 45 fF; half the first
 * width, since the load sets this stage's energy and the edge has slack on both sides
