@@ -382,15 +382,15 @@ def mux_rows(bit):
         write.append((base + 10, MUX_WRITE[0], [complement, (f"SEL{column}", MUX_WRITE[1]), "DLB"]))
     isolation = [
         (21, MUX_PRECHARGE[0], ["VDD", ("PREB", MUX_PRECHARGE[1]), "DL"]),
-        (25, MUX_ISOLATION[0], ["RD", ("SAE", MUX_ISOLATION[1]), "DL"]),
+        (25, MUX_ISOLATION[0], ["RD", ("ISO", MUX_ISOLATION[1]), "DL"]),
         (29, MUX_EQUALIZE[0], ["DL", ("PREB", MUX_EQUALIZE[1]), "DLB"]),
-        (33, MUX_ISOLATION[0], ["DLB", ("SAE", MUX_ISOLATION[1]), "RDB"]),
+        (33, MUX_ISOLATION[0], ["DLB", ("ISO", MUX_ISOLATION[1]), "RDB"]),
         (37, MUX_PRECHARGE[0], ["DLB", ("PREB", MUX_PRECHARGE[1]), "VDD"]),
     ]
     return read, write, isolation
 
 
-SHARED = {"VDD", "VSS", "SAE", "SAEB", "VMID", "PREB"} | {f"SEL{c}" for c in range(4)} | \
+SHARED = {"VDD", "VSS", "SAE", "SAEB", "ISO", "VMID", "PREB"} | {f"SEL{c}" for c in range(4)} | \
     {f"SELB{c}" for c in range(4)}
 
 
@@ -501,7 +501,7 @@ def build(name="sense_row"):
     # a second substrate tap above row one, which is over 15 um from the first
     tap_first = first.gate_pin_y + 0.5
     rails.append(("VSS", tap_first))
-    high = Channel(d, tap_first + 0.5, per_bit(["SAEB", "SAE", "VDD", "DL/DLB", "PREB", "RD/RDB"]))
+    high = Channel(d, tap_first + 0.5, per_bit(["SAEB", "SAE", "VDD", "DL/DLB", "PREB", "ISO", "RD/RDB"]))
 
     # mux: isolation, precharge and equalize devices facing down, a well tap, the read legs facing up,
     # the channel that they share with the write legs above, and the write legs
@@ -568,7 +568,7 @@ def build(name="sense_row"):
 
     # the supplies reach the straps in every channel; each enable, select and vmid runs along the row
     # once, in its home channel, and branches off within each slice elsewhere
-    home = {"shared": {"SAE", "SAEB"}, "equalizer": {"VMID"}, "preamp_high": {"PREB"},
+    home = {"shared": {"SAE", "SAEB"}, "equalizer": {"VMID"}, "preamp_high": {"PREB", "ISO"},
             "mux": {f"SEL{c}" for c in range(4)} | {f"SELB{c}" for c in range(4)}}
     for key, channel in channels.items():
         extent = {net: (left + 0.2, width - 0.2) for net in ("VDD", "VSS")}
