@@ -32,9 +32,14 @@ HEADER = (2.5, 0.15)
 HEADER_RESET = (0.42, 0.15)
 RESET = (1.0, 0.15)
 RESET_SWITCH = (2.0, 0.15)
-INVERTER = (0.42, 0.15)
+NAND = (1.0, 0.15)
 NOR_NMOS = (0.42, 0.15)
+NOR_PULLDOWN = (1.0, 0.15)
 NOR_PMOS = (0.84, 0.15)
+TAIL_DRIVER_N = (2.0, 0.15)
+TAIL_DRIVER_P = (2.0, 0.15)
+HEADER_DRIVER_N = (1.0, 0.15)
+HEADER_DRIVER_P = (2.0, 0.15)
 
 # divider, as in netlist/sense_row.sp: eight segments each side of vmid
 DIVIDER_SEGMENTS = 16
@@ -211,8 +216,9 @@ class Channel:
     A net named on two levels gets two tracks, and its stubs run through both, so that a pair of twins
     can have the same neighbours on either side."""
 
-    def __init__(self, drawing, y0, order):
+    def __init__(self, drawing, y0, order, whole=()):
         self.d = drawing
+        self.whole = set(whole)
         self.levels = {}
         for level, names in enumerate(order):
             for net in names.split("/"):
@@ -233,6 +239,8 @@ class Channel:
     def pieces(self, key):
         """A slice's track of one net, split at gaps over 4 um when each piece has a landing of its own."""
         points = sorted(self.points[key])
+        if key[0].rstrip("0123456789") in self.whole:
+            return [self.spans[key]]
         groups = [[points[0]]]
         for point in points[1:]:
             if point[0] - groups[-1][-1][0] > 4.0:
@@ -305,7 +313,7 @@ def latch_rows():
     drawn on the left and mirrored; the cross-coupled pair with the latch capacitor between its halves
     and the preamplifier reset sit on column 30."""
     n_paired = [
-        (16, LATCH_TAIL[0], ["VSS", ("SAE", LATCH_TAIL[1]), "LT"]),
+        (16, LATCH_TAIL[0], ["VSS", ("SA", LATCH_TAIL[1]), "LT"]),
         (20, LATCH_INPUT[0], ["LT", ("FN", LATCH_INPUT[1]), "OUTP", ("FN", LATCH_INPUT[1]), "LT"]),
     ]
     capacitor = ("VDD", LATCH_CAPACITOR[1], LATCH_CAPACITOR[0])
@@ -313,27 +321,31 @@ def latch_rows():
                 (26, LATCH_CROSS[0], ["OUTP", ("OUTN", LATCH_CROSS[1]), "LT", capacitor, "LT", capacitor, "LT",
                                       ("OUTP", LATCH_CROSS[1]), "OUTN"])]
     p_paired = [
-        (18, LATCH_PMOS[0], ["VDD", ("SAEB", HEADER[1], HEADER[0]), "HD", ("OUTN", LATCH_PMOS[1]), "OUTP",
+        (18, LATCH_PMOS[0], ["VDD", ("HB", HEADER[1], HEADER[0]), "HD", ("OUTN", LATCH_PMOS[1]), "OUTP",
                              ("OUTN", LATCH_PMOS[1]), "HD"]),
     ]
-    p_single = [(28, RESET[0], ["FN", ("SAE", RESET[1]), "RV", ("SAE", RESET[1]), "FP"])]
+    p_single = [(28, RESET[0], ["FN", ("SA", RESET[1]), "RV", ("SA", RESET[1]), "FP"])]
     return n_paired + mirror(n_paired) + n_single, p_paired + mirror(p_paired) + p_single
 
 
 def equalizer_rows():
     """The transmission gate with the keeper switches on either side, and the enables beside them."""
     n = [
-        (21, INVERTER[0], ["VSS", ("SAEB", INVERTER[1]), "LEN"]),
+        (21, NAND[0], ["VSS", ("SAEB", NAND[1]), "LENS", ("HB", NAND[1]), "LEN"]),
         (27, KEEPER[0], ["VMID", ("EQ", KEEPER[1]), "OUTP", ("EQ", GATE_NMOS[1], GATE_NMOS[0]), "OUTN",
                          ("EQ", KEEPER[1]), "VMID"]),
-        (36, NOR_NMOS[0], ["EQ", ("SAE", NOR_NMOS[1]), "VSS", ("LEN", NOR_NMOS[1]), "EQ"]),
+        (36, NOR_NMOS[0], ["EQ", ("SAE", NOR_NMOS[1], NOR_PULLDOWN[0]), "VSS", ("LEN", NOR_NMOS[1]), "EQ"]),
+        (44, TAIL_DRIVER_N[0], ["VSS", ("SAEB", TAIL_DRIVER_N[1]), "SA"]),
+        (48, HEADER_DRIVER_N[0], ["HB", ("SA", HEADER_DRIVER_N[1]), "VSS"]),
     ]
     p = [
         (17, RESET_SWITCH[0], ["VDD", ("LEN", RESET_SWITCH[1]), "RV"]),
-        (21, INVERTER[0], ["VDD", ("SAEB", INVERTER[1]), "LEN"]),
+        (21, NAND[0], ["LEN", ("SAEB", NAND[1]), "VDD", ("HB", NAND[1]), "LEN"]),
         (27, KEEPER[0], ["VMID", ("LEN", KEEPER[1]), "OUTP", ("LEN", GATE_PMOS[1], GATE_PMOS[0]), "OUTN",
                          ("LEN", KEEPER[1]), "VMID"]),
         (36, NOR_PMOS[0], ["VDD", ("SAE", NOR_PMOS[1]), "EQM", ("LEN", NOR_PMOS[1]), "EQ"]),
+        (44, TAIL_DRIVER_P[0], ["VDD", ("SAEB", TAIL_DRIVER_P[1]), "SA", ("SAEB", TAIL_DRIVER_P[1]), "VDD"]),
+        (50, HEADER_DRIVER_P[0], ["HB", ("SA", HEADER_DRIVER_P[1]), "VDD"]),
     ]
     return n, p
 
@@ -359,14 +371,14 @@ def preamp_rows():
     centre and both tails and the hold capacitor sit symmetrically about it. The hold fingers close each
     row as its dummies; the hold reset islands stand beside them."""
     a, b = ("DL", PAIR_FINGER[1]), ("DLB", PAIR_FINGER[1])
-    tail, third = ("SAE", TAIL_FINGER[1]), ("VDD", TAIL_FINGER[1])
+    tail, third = ("SA", TAIL_FINGER[1]), ("VDD", TAIL_FINGER[1])
     hold = ("VDD", HOLD_FINGER[1])
 
     def row(first, second, left, right):
         return [(20, PAIR_FINGER[0], ["HOLD", hold, "HOLD", third, "TAIL", tail, "CS", first, left, first, "CS",
                                       second, right, second, "CS", tail, "TAIL", third, "HOLD", hold, "HOLD"]),
-                (16, HOLD_RESET[0], ["VSS", ("SAEB", HOLD_RESET[1]), "HOLD"]),
-                (42, HOLD_RESET[0], ["HOLD", ("SAEB", HOLD_RESET[1]), "VSS"])]
+                (16, HOLD_RESET[0], ["VSS", ("HB", HOLD_RESET[1]), "HOLD"]),
+                (42, HOLD_RESET[0], ["HOLD", ("HB", HOLD_RESET[1]), "VSS"])]
     return row(a, b, "FN", "FP"), row(b, a, "FP", "FN")
 
 
@@ -414,13 +426,13 @@ LINKS = {
     "RV": (10, ["equalizer", "shared"]),
     "DL": (13, ["mux", "preamp_high", "preamp_low"]),
     "FN": (16, ["shared", "preamp_middle"]),
-    "SAEB": (18, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "HB": (18, ["equalizer", "shared", "preamp_low", "preamp_high"]),
     "OUTP": (26, ["equalizer", "shared"]),
     "RD": (24, ["mux", "preamp_high"]),
-    "SAE": (30, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "SA": (30, ["equalizer", "shared", "preamp_low", "preamp_high"]),
     "OUTN": (34, ["equalizer", "shared"]),
     "RDB": (36, ["mux", "preamp_high"]),
-    "SAEB ": (42, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "HB ": (42, ["equalizer", "shared", "preamp_low", "preamp_high"]),
     "FP": (44, ["shared", "preamp_middle"]),
     "DLB": (47, ["mux", "preamp_high", "preamp_low"]),
 }
@@ -457,12 +469,13 @@ def build(name="sense_row"):
                       "VDD", local=[f"EQM{bit}" for bit in range(BITS)])
     equalizer_p.draw()
     d.rect("nwell", -0.5, tap_equalizer - 0.5, width + 0.5, equalizer_p.top + 0.4)
-    equalizer = Channel(d, equalizer_p.gate_pin_y + 0.5, per_bit(["LEN", "SAE", "EQ", "SAEB", "RV", "VMID",
-                                                                  "OUTP/OUTN"]))
+    equalizer = Channel(d, equalizer_p.gate_pin_y + 0.5, per_bit(["LEN", "SAE", "SA", "EQ", "SAEB", "HB", "RV", "VMID",
+                                                                  "OUTP/OUTN"]), whole=["HB"])
     equalizer_n_islands = slices(lambda bit: n_equalizer)
     equalizer_n_top = equalizer.top + 1.32 + tallest(equalizer_n_islands)
     tap_latch = equalizer_n_top + 0.705
-    equalizer_n = Row(d, "n", 0.0, equalizer_n_top, equalizer_n_islands, -1, -1, tap_latch, "VSS")
+    equalizer_n = Row(d, "n", 0.0, equalizer_n_top, equalizer_n_islands, -1, -1, tap_latch, "VSS",
+                      local=[f"LENS{bit}" for bit in range(BITS)])
     equalizer_n.draw()
     equalizer.connect(equalizer_p.pins + equalizer_n.pins)
 
@@ -470,8 +483,8 @@ def build(name="sense_row"):
     rails.append(("VSS", tap_latch))
     latch = Row(d, "n", 0.0, tap_latch + 0.705, slices(lambda bit: n_latch), 1, 1, tap_latch, "VSS")
     latch.draw()
-    shared = Channel(d, latch.gate_pin_y + 0.5, per_bit(["LT", "FN/FP", "VDD", "OUTP", "OUTN", "VDD", "SAE", "RV",
-                                                          "HD", "SAEB", "EQ"]))
+    shared = Channel(d, latch.gate_pin_y + 0.5, per_bit(["LT", "FN/FP", "VDD", "OUTP", "OUTN", "VDD", "SA", "RV",
+                                                          "HD", "HB", "EQ"]))
     header_islands = slices(lambda bit: p_latch)
     header_top = shared.top + 1.32 + tallest(header_islands)
     header = Row(d, "p", 0.0, header_top, header_islands, -1, -1, header_top + 0.705, "VDD")
@@ -484,7 +497,7 @@ def build(name="sense_row"):
     # channel, row one, and the gate channel that row one shares with the isolation devices above
     tap_preamp = header.tap_y + 1.25
     rails.append(("VSS", tap_preamp))
-    low = Channel(d, tap_preamp + 0.6, per_bit(["SAEB", "SAE", "VDD", "DL", "DLB", "VDD"]))
+    low = Channel(d, tap_preamp + 0.6, per_bit(["HB", "SA", "VDD", "DL", "DLB", "VDD"]))
     second_bottom = low.top + 1.17
     jogs = {}
     for bit in range(BITS):
@@ -501,7 +514,7 @@ def build(name="sense_row"):
     # a second substrate tap above row one, which is over 15 um from the first
     tap_first = first.gate_pin_y + 0.5
     rails.append(("VSS", tap_first))
-    high = Channel(d, tap_first + 0.5, per_bit(["SAEB", "SAE", "VDD", "DL/DLB", "PREB", "ISO", "RD/RDB"]))
+    high = Channel(d, tap_first + 0.5, per_bit(["HB", "SA", "VDD", "DL/DLB", "PREB", "ISO", "RD/RDB"]))
 
     # mux: isolation, precharge and equalize devices facing down, a well tap, the read legs facing up,
     # the channel that they share with the write legs above, and the write legs
@@ -568,7 +581,7 @@ def build(name="sense_row"):
 
     # the supplies reach the straps in every channel; each enable, select and vmid runs along the row
     # once, in its home channel, and branches off within each slice elsewhere
-    home = {"shared": {"SAE", "SAEB"}, "equalizer": {"VMID"}, "preamp_high": {"PREB", "ISO"},
+    home = {"equalizer": {"VMID", "SAE", "SAEB"}, "preamp_high": {"PREB", "ISO"},
             "mux": {f"SEL{c}" for c in range(4)} | {f"SELB{c}" for c in range(4)}}
     for key, channel in channels.items():
         extent = {net: (left + 0.2, width - 0.2) for net in ("VDD", "VSS")}

@@ -3,19 +3,19 @@
 * preamplifier
 * reset loads, reached through m0 so fn and fp stay low until the latch has let go. They are 1 um
 * because fn and fp, half reset after 2 ns at ss, held the last decision on the outputs through m9 and m10.
-XM1 FN SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 FP SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 FN SA RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 FP SA RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset switch on len, so the reset starts after the header is off
 XM0 RV LEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair, 16/0.25: at the area of 8/0.5 it has more gm, so the latch decides later on a larger fn-fp split
 XM3 FN DL CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM4 FP DLB CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * clocked tail, as wide as the pair so cs falls fast from the level it creeps to over a long idle
-XM5 CS SAE TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5 CS SA TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * third tail, always on, as wide as m5 so it adds no drop
 XM6 TAIL VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* resets the held-charge node while sae is low
-XM7 HOLD SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* resets the held-charge node while the header is off
+XM7 HOLD HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mos capacitor, lets fn and fp fall about 1 V so the pair's gain is spent before the charge runs out
 XM8 HOLD VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -26,15 +26,15 @@ XM10 OUTP FN LT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps
 * cross-coupled nmos, small so the inputs lead the regeneration, 0.25 long for matching
 XM11 OUTN OUTP LT VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XM12 OUTP OUTN LT VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* latch tail on sae, fires with the preamplifier and is off at once when sae falls
-XM13 LT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* latch tail, fires with the preamplifier and is off with it
+XM13 LT SA VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * mos capacitor on lt, centres the shared level, since lt takes its charge from the outputs
 XM20 LT VDD LT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cross-coupled pmos, 4/0.15 with the header for a 250 ps idle delay at ss and fs
 XM15 OUTN OUTP HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM16 OUTP OUTN HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* header on saeb, on one stage after the latch tail and off before the outputs equalize
-XM17 HD SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* header, on one stage after the latch tail and off before the outputs equalize
+XM17 HD HB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * header node to ground while the outputs equalize. Left floating, its charge went through the
 * cross-coupled pmos to the output that had won and held up to 0.1 V of residual at ss.
 XM18 HD EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,13 +51,23 @@ XM32 OUTP LEN VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XM33 OUTN EQ VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM34 OUTN LEN VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enables
-* len follows sae one stage after saeb; it times the pmos half, the keeper and the reset
-XM21 LEN SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM22 LEN SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* eq = nor(sae, len): low at once when sae rises, high only after the tail and header are off
+* local enables
+* The row's SAE and SAEB lines reach only these gates. The tails fire from SA, a stage after SAEB,
+* so EQ is already low when they do, however slow the drawn enable lines are.
+XM41 SA SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM42 SA SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hb, the header gate, one stage after the tails
+XM43 HB SA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM44 HB SA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* len = nand(saeb, hb): high as soon as saeb falls, low only once the header is off
+XM21A LEN SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21B LEN HB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22A LEN HB LENS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22B LENS SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eq = nor(sae, len): low one stage after sae rises, high only after the tails and header are off
 XM25 EQM SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM26 EQ LEN EQM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM27 EQ SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um so eq is low before sa fires, with the drawn eq net
+XM27 EQ SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM28 EQ LEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sense_amp
