@@ -35,10 +35,10 @@ RESET_SWITCH = (2.0, 0.15)
 NAND = (1.0, 0.15)
 NOR_NMOS = (0.42, 0.15)
 NOR_PULLDOWN = (1.0, 0.15)
-NOR_PMOS = (0.84, 0.15)
+NOR_PMOS = (2.0, 0.15)
 TAIL_DRIVER_N = (2.0, 0.15)
 TAIL_DRIVER_P = (2.0, 0.15)
-HEADER_DRIVER_N = (1.0, 0.15)
+HEADER_DRIVER_N = (2.0, 0.15)
 HEADER_DRIVER_P = (2.0, 0.15)
 
 # divider, as in netlist/sense_row.sp: eight segments each side of vmid
@@ -331,21 +331,22 @@ def latch_rows():
 def equalizer_rows():
     """The transmission gate with the keeper switches on either side, and the enables beside them."""
     n = [
-        (21, NAND[0], ["VSS", ("SAEB", NAND[1]), "LENS", ("HB", NAND[1]), "LEN"]),
+        (21, NAND[0], ["LEN", ("SAEB", NAND[1]), "LENS", ("HB", NAND[1]), "VSS"]),
         (27, KEEPER[0], ["VMID", ("EQ", KEEPER[1]), "OUTP", ("EQ", GATE_NMOS[1], GATE_NMOS[0]), "OUTN",
                          ("EQ", KEEPER[1]), "VMID"]),
         (36, NOR_NMOS[0], ["EQ", ("SAE", NOR_NMOS[1], NOR_PULLDOWN[0]), "VSS", ("LEN", NOR_NMOS[1]), "EQ"]),
-        (44, TAIL_DRIVER_N[0], ["VSS", ("SAEB", TAIL_DRIVER_N[1]), "SA"]),
-        (48, HEADER_DRIVER_N[0], ["HB", ("SA", HEADER_DRIVER_N[1]), "VSS"]),
+        (44, TAIL_DRIVER_N[0], ["VSS", ("SAEB", TAIL_DRIVER_N[1]), "SA", ("SAEB", TAIL_DRIVER_N[1]), "VSS"]),
+        (50, HEADER_DRIVER_N[0], ["HB", ("SA", HEADER_DRIVER_N[1]), "VSS", ("SA", HEADER_DRIVER_N[1]), "HB"]),
     ]
     p = [
         (17, RESET_SWITCH[0], ["VDD", ("LEN", RESET_SWITCH[1]), "RV"]),
-        (21, NAND[0], ["LEN", ("SAEB", NAND[1]), "VDD", ("HB", NAND[1]), "LEN"]),
+        (21, NAND[0], ["VDD", ("SAEB", NAND[1]), "LEN", ("HB", NAND[1]), "VDD"]),
         (27, KEEPER[0], ["VMID", ("LEN", KEEPER[1]), "OUTP", ("LEN", GATE_PMOS[1], GATE_PMOS[0]), "OUTN",
                          ("LEN", KEEPER[1]), "VMID"]),
         (36, NOR_PMOS[0], ["VDD", ("SAE", NOR_PMOS[1]), "EQM", ("LEN", NOR_PMOS[1]), "EQ"]),
-        (44, TAIL_DRIVER_P[0], ["VDD", ("SAEB", TAIL_DRIVER_P[1]), "SA", ("SAEB", TAIL_DRIVER_P[1]), "VDD"]),
-        (50, HEADER_DRIVER_P[0], ["HB", ("SA", HEADER_DRIVER_P[1]), "VDD"]),
+        (44, TAIL_DRIVER_P[0], ["VDD", ("SAEB", TAIL_DRIVER_P[1]), "SA", ("SAEB", TAIL_DRIVER_P[1]), "VDD",
+                                ("SAEB", TAIL_DRIVER_P[1]), "SA"]),
+        (52, HEADER_DRIVER_P[0], ["HB", ("SA", HEADER_DRIVER_P[1]), "VDD", ("SA", HEADER_DRIVER_P[1]), "HB"]),
     ]
     return n, p
 
