@@ -437,7 +437,8 @@ LINKS = {
     "FP": (44, ["shared", "preamp_middle"]),
     "DLB": (47, ["mux", "preamp_high", "preamp_low"]),
 }
-BOTTOM_PORTS = ("DL", "DLB", "OUTP", "OUTN")
+BOTTOM_PORTS = ("OUTP", "OUTN")
+TOP_PORTS = ("DL", "DLB")
 VMID_COLUMN = 0
 
 
@@ -571,6 +572,8 @@ def build(name="sense_row"):
             if stem in BOTTOM_PORTS:
                 low_y = 0.0
                 d.label("met3", net, x, 0.2)
+            if stem in TOP_PORTS:
+                d.label("met3", net, x, high_y)
             d.rect("met3", x - 0.15, low_y, x + 0.15, high_y)
     x = VMID_COLUMN * GRID
     equalizer.land("VMID", x)
