@@ -36,8 +36,6 @@ NAND = (1.0, 0.15)
 NOR_NMOS = (0.42, 0.15)
 NOR_PULLDOWN = (1.0, 0.15)
 NOR_PMOS = (2.0, 0.15)
-TAIL_DRIVER_N = (2.0, 0.15)
-TAIL_DRIVER_P = (2.0, 0.15)
 HEADER_DRIVER_N = (2.0, 0.15)
 HEADER_DRIVER_P = (2.0, 0.15)
 
@@ -313,7 +311,7 @@ def latch_rows():
     drawn on the left and mirrored; the cross-coupled pair with the latch capacitor between its halves
     and the preamplifier reset sit on column 30."""
     n_paired = [
-        (16, LATCH_TAIL[0], ["VSS", ("SA", LATCH_TAIL[1]), "LT"]),
+        (16, LATCH_TAIL[0], ["VSS", ("SAE", LATCH_TAIL[1]), "LT"]),
         (20, LATCH_INPUT[0], ["LT", ("FN", LATCH_INPUT[1]), "OUTP", ("FN", LATCH_INPUT[1]), "LT"]),
     ]
     capacitor = ("VDD", LATCH_CAPACITOR[1], LATCH_CAPACITOR[0])
@@ -324,7 +322,7 @@ def latch_rows():
         (18, LATCH_PMOS[0], ["VDD", ("HB", HEADER[1], HEADER[0]), "HD", ("OUTN", LATCH_PMOS[1]), "OUTP",
                              ("OUTN", LATCH_PMOS[1]), "HD"]),
     ]
-    p_single = [(28, RESET[0], ["FN", ("SA", RESET[1]), "RV", ("SA", RESET[1]), "FP"])]
+    p_single = [(28, RESET[0], ["FN", ("SAE", RESET[1]), "RV", ("SAE", RESET[1]), "FP"])]
     return n_paired + mirror(n_paired) + n_single, p_paired + mirror(p_paired) + p_single
 
 
@@ -335,8 +333,7 @@ def equalizer_rows():
         (27, KEEPER[0], ["VMID", ("EQ", KEEPER[1]), "OUTP", ("EQ", GATE_NMOS[1], GATE_NMOS[0]), "OUTN",
                          ("EQ", KEEPER[1]), "VMID"]),
         (36, NOR_NMOS[0], ["EQ", ("SAE", NOR_NMOS[1], NOR_PULLDOWN[0]), "VSS", ("LEN", NOR_NMOS[1]), "EQ"]),
-        (44, TAIL_DRIVER_N[0], ["VSS", ("SAEB", TAIL_DRIVER_N[1]), "SA", ("SAEB", TAIL_DRIVER_N[1]), "VSS"]),
-        (50, HEADER_DRIVER_N[0], ["HB", ("SA", HEADER_DRIVER_N[1]), "VSS", ("SA", HEADER_DRIVER_N[1]), "HB"]),
+        (50, HEADER_DRIVER_N[0], ["HB", ("SAE", HEADER_DRIVER_N[1]), "VSS", ("SAE", HEADER_DRIVER_N[1]), "HB"]),
     ]
     p = [
         (17, RESET_SWITCH[0], ["VDD", ("LEN", RESET_SWITCH[1]), "RV"]),
@@ -344,9 +341,7 @@ def equalizer_rows():
         (27, KEEPER[0], ["VMID", ("LEN", KEEPER[1]), "OUTP", ("LEN", GATE_PMOS[1], GATE_PMOS[0]), "OUTN",
                          ("LEN", KEEPER[1]), "VMID"]),
         (36, NOR_PMOS[0], ["VDD", ("SAE", NOR_PMOS[1]), "EQM", ("LEN", NOR_PMOS[1]), "EQ"]),
-        (44, TAIL_DRIVER_P[0], ["VDD", ("SAEB", TAIL_DRIVER_P[1]), "SA", ("SAEB", TAIL_DRIVER_P[1]), "VDD",
-                                ("SAEB", TAIL_DRIVER_P[1]), "SA"]),
-        (52, HEADER_DRIVER_P[0], ["HB", ("SA", HEADER_DRIVER_P[1]), "VDD", ("SA", HEADER_DRIVER_P[1]), "HB"]),
+        (52, HEADER_DRIVER_P[0], ["HB", ("SAE", HEADER_DRIVER_P[1]), "VDD", ("SAE", HEADER_DRIVER_P[1]), "HB"]),
     ]
     return n, p
 
@@ -372,7 +367,7 @@ def preamp_rows():
     centre and both tails and the hold capacitor sit symmetrically about it. The hold fingers close each
     row as its dummies; the hold reset islands stand beside them."""
     a, b = ("DL", PAIR_FINGER[1]), ("DLB", PAIR_FINGER[1])
-    tail, third = ("SA", TAIL_FINGER[1]), ("VDD", TAIL_FINGER[1])
+    tail, third = ("SAE", TAIL_FINGER[1]), ("VDD", TAIL_FINGER[1])
     hold = ("VDD", HOLD_FINGER[1])
 
     def row(first, second, left, right):
@@ -430,7 +425,7 @@ LINKS = {
     "HB": (18, ["equalizer", "shared", "preamp_low", "preamp_high"]),
     "OUTP": (26, ["equalizer", "shared"]),
     "RD": (24, ["mux", "preamp_high"]),
-    "SA": (30, ["equalizer", "shared", "preamp_low", "preamp_high"]),
+    "SAE": (30, ["equalizer", "shared", "preamp_low", "preamp_high"]),
     "OUTN": (34, ["equalizer", "shared"]),
     "RDB": (36, ["mux", "preamp_high"]),
     "HB ": (42, ["equalizer", "shared", "preamp_low", "preamp_high"]),
@@ -471,7 +466,7 @@ def build(name="sense_row"):
                       "VDD", local=[f"EQM{bit}" for bit in range(BITS)])
     equalizer_p.draw()
     d.rect("nwell", -0.5, tap_equalizer - 0.5, width + 0.5, equalizer_p.top + 0.4)
-    equalizer = Channel(d, equalizer_p.gate_pin_y + 0.5, per_bit(["LEN", "SAE", "SA", "EQ", "SAEB", "HB", "RV", "VMID",
+    equalizer = Channel(d, equalizer_p.gate_pin_y + 0.5, per_bit(["LEN", "SAE", "EQ", "SAEB", "HB", "RV", "VMID",
                                                                   "OUTP/OUTN"]), whole=["HB"])
     equalizer_n_islands = slices(lambda bit: n_equalizer)
     equalizer_n_top = equalizer.top + 1.32 + tallest(equalizer_n_islands)
@@ -485,7 +480,7 @@ def build(name="sense_row"):
     rails.append(("VSS", tap_latch))
     latch = Row(d, "n", 0.0, tap_latch + 0.705, slices(lambda bit: n_latch), 1, 1, tap_latch, "VSS")
     latch.draw()
-    shared = Channel(d, latch.gate_pin_y + 0.5, per_bit(["LT", "FN/FP", "VDD", "OUTP", "OUTN", "VDD", "SA", "RV",
+    shared = Channel(d, latch.gate_pin_y + 0.5, per_bit(["LT", "FN/FP", "VDD", "OUTP", "OUTN", "VDD", "SAE", "RV",
                                                           "HD", "HB", "EQ"]))
     header_islands = slices(lambda bit: p_latch)
     header_top = shared.top + 1.32 + tallest(header_islands)
@@ -499,7 +494,7 @@ def build(name="sense_row"):
     # channel, row one, and the gate channel that row one shares with the isolation devices above
     tap_preamp = header.tap_y + 1.25
     rails.append(("VSS", tap_preamp))
-    low = Channel(d, tap_preamp + 0.6, per_bit(["HB", "SA", "VDD", "DL", "DLB", "VDD"]))
+    low = Channel(d, tap_preamp + 0.6, per_bit(["HB", "SAE", "VDD", "DL", "DLB", "VDD"]))
     second_bottom = low.top + 1.17
     jogs = {}
     for bit in range(BITS):
@@ -516,7 +511,7 @@ def build(name="sense_row"):
     # a second substrate tap above row one, which is over 15 um from the first
     tap_first = first.gate_pin_y + 0.5
     rails.append(("VSS", tap_first))
-    high = Channel(d, tap_first + 0.5, per_bit(["HB", "SA", "VDD", "DL/DLB", "PREB", "ISO", "RD/RDB"]))
+    high = Channel(d, tap_first + 0.5, per_bit(["HB", "SAE", "VDD", "DL/DLB", "PREB", "ISO", "RD/RDB"]))
 
     # mux: isolation, precharge and equalize devices facing down, a well tap, the read legs facing up,
     # the channel that they share with the write legs above, and the write legs

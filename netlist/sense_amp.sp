@@ -3,15 +3,15 @@
 * preamplifier
 * reset loads, reached through m0 so fn and fp stay low until the latch has let go. They are 1 um
 * because fn and fp, half reset after 2 ns at ss, held the last decision on the outputs through m9 and m10.
-XM1 FN SA RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 FP SA RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 FN SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 FP SAE RV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset switch on len, so the reset starts after the header is off
 XM0 RV LEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair, 16/0.25: at the area of 8/0.5 it has more gm, so the latch decides later on a larger fn-fp split
 XM3 FN DL CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM4 FP DLB CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * clocked tail, as wide as the pair so cs falls fast from the level it creeps to over a long idle
-XM5 CS SA TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM5 CS SAE TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * third tail, always on, as wide as m5 so it adds no drop
 XM6 TAIL VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * resets the held-charge node while the header is off
@@ -26,8 +26,8 @@ XM10 OUTP FN LT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps
 * cross-coupled nmos, small so the inputs lead the regeneration, 0.25 long for matching
 XM11 OUTN OUTP LT VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XM12 OUTP OUTN LT VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* latch tail, fires with the preamplifier and is off with it
-XM13 LT SA VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* latch tail on sae, fires with the preamplifier and is off at once when sae falls
+XM13 LT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * mos capacitor on lt, centres the shared level, since lt takes its charge from the outputs
 XM20 LT VDD LT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cross-coupled pmos, 4/0.15 with the header for a 250 ps idle delay at ss and fs
@@ -52,14 +52,10 @@ XM33 OUTN EQ VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XM34 OUTN LEN VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * local enables
-* The row's SAE and SAEB lines reach only these gates. The tails fire from SA, a stage after SAEB,
-* so EQ is already low when they do, however slow the drawn enable lines are.
-* sa carries the two tails, the preamplifier reset loads and about 20 fF of drawn wire
-XM41 SA SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM42 SA SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* hb, the header gate, one stage after the tails; its nmos sets how soon the header follows them at ss
-XM43 HB SA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM44 HB SA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The header gate hb is driven beside each amplifier from sae, so the header follows the tails by one
+* short local stage however slow the drawn SAEB line is. Its nmos sets that stage at ss.
+XM43 HB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM44 HB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * len = nand(saeb, hb): high as soon as saeb falls, low only once the header is off
 XM21A LEN SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM21B LEN HB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,7 +65,7 @@ XM22B LENS HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * 2 um so eq, about 18 fF with its drawn wire, is high well within the shortest reset at ss
 XM25 EQM SAE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM26 EQ LEN EQM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 um so eq is low before sa fires, with the drawn eq net
+* 1 um so eq, about 18 fF with its drawn wire, falls with the tails
 XM27 EQ SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM28 EQ LEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sense_amp
