@@ -149,9 +149,9 @@ set num_threads=1
 tran 2p {stop:g}n
 let half = 0.5 * v(vdd)[0]
 let tenth = 0.1 * v(vdd)[0]
-* the latch tail fires on the local enable sa, so t1 is timed from its second rise
-meas tran start when v(xdut.sa)=$&tenth rise=2
-meas tran edge when v(xdut.sa)=$&half rise=2
+* the latch tail fires on sae, so t1 is timed from the second rise of sae
+meas tran start when v(sae)=$&tenth rise=2
+meas tran edge when v(sae)=$&half rise=2
 let common = 0.5 * (v(outp) + v(outn))
 meas tran rest find common at=$&start
 let until = edge + 0.5e-9

@@ -53,18 +53,17 @@ def test_netlist_reads_back():
     devices = sense_amp.read_devices()
     assert devices["M3"] == ("FN", "DL", "CS", "VSS", "n", 16.0, 0.25)
     assert devices["M17"][1] == "HB" and devices["M17"][4] == "p"
-    assert devices["M13"][1] == "SA" and devices["M5"][1] == "SA"
+    assert devices["M13"][1] == "SAE" and devices["M5"][1] == "SAE"
     text = sense_amp.subcircuit(devices)
     assert sense_amp.read_devices(text) == devices
 
 
-def test_row_enables_reach_only_the_local_drivers():
+def test_header_follows_sae_through_the_local_driver():
     devices = sense_amp.read_devices()
-    on_sae = sorted(name for name, spec in devices.items() if spec[1] == "SAE")
     on_saeb = sorted(name for name, spec in devices.items() if spec[1] == "SAEB")
-    assert on_sae == ["M25", "M27"]
-    assert on_saeb == ["M21A", "M22A", "M41", "M42"]
-    assert devices["M41"][0] == "SA" and devices["M43"][0] == "HB" and devices["M43"][1] == "SA"
+    assert on_saeb == ["M21A", "M22A"]
+    assert devices["M43"][:2] == ("HB", "SAE") and devices["M44"][:2] == ("HB", "SAE")
+    assert devices["M7"][1] == "HB"
 
 
 def test_netlist_sizes_change_only_where_asked():
