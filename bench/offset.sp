@@ -87,6 +87,15 @@ XDUT bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb sae preb
 + dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd 0 sense_row
+* estimated wire loads of the amplifier outputs to the output latches, outside the row in both its forms
+Cwire_est_outp0 outp0 0 2f
+Cwire_est_outn0 outn0 0 2f
+Cwire_est_outp1 outp1 0 2f
+Cwire_est_outn1 outn1 0 2f
+Cwire_est_outp2 outp2 0 2f
+Cwire_est_outn2 outn2 0 2f
+Cwire_est_outp3 outp3 0 2f
+Cwire_est_outn3 outn3 0 2f
 
 * write driver of bit 0 with wren low: pull-down junctions and the headed hold pair
 XWN1 dl0 0 wn1 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -24,13 +24,4 @@ XA3 DL3 DLB3 SAE SAEB OUTP3 OUTN3 VMID VDD VSS sense_amp
 XRT VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=700
 XRB VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
-* estimated wire loads of the amplifier outputs to the output latches
-Cwire_est_outp0 OUTP0 VSS 2f
-Cwire_est_outn0 OUTN0 VSS 2f
-Cwire_est_outp1 OUTP1 VSS 2f
-Cwire_est_outn1 OUTN1 VSS 2f
-Cwire_est_outp2 OUTP2 VSS 2f
-Cwire_est_outn2 OUTN2 VSS 2f
-Cwire_est_outp3 OUTP3 VSS 2f
-Cwire_est_outn3 OUTN3 VSS 2f
 .ends
