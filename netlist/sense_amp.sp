@@ -14,8 +14,8 @@ XM4 FP DLB CS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 p
 XM5 CS SAE TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * third tail, always on, as wide as m5 so it adds no drop
 XM6 TAIL VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* resets the held-charge node while sae is low
-XM7 HOLD SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* resets the held-charge node while the header is off
+XM7 HOLD HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mos capacitor, lets fn and fp fall about 1 V so the pair's gain is spent before the charge runs out
 XM8 HOLD VDD HOLD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -33,8 +33,8 @@ XM20 LT VDD LT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=
 * cross-coupled pmos, 4/0.15 with the header for a 250 ps idle delay at ss and fs
 XM15 OUTN OUTP HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM16 OUTP OUTN HD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* header on saeb, on one stage after the latch tail and off before the outputs equalize
-XM17 HD SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* header, on one stage after the latch tail and off before the outputs equalize
+XM17 HD HB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * header node to ground while the outputs equalize. Left floating, its charge went through the
 * cross-coupled pmos to the output that had won and held up to 0.1 V of residual at ss.
 XM18 HD EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,13 +51,21 @@ XM32 OUTP LEN VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XM33 OUTN EQ VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM34 OUTN LEN VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enables
-* len follows sae one stage after saeb; it times the pmos half, the keeper and the reset
-XM21 LEN SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM22 LEN SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* eq = nor(sae, len): low at once when sae rises, high only after the tail and header are off
-XM25 EQM SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM26 EQ LEN EQM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM27 EQ SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local enables
+* The header gate hb is driven beside each amplifier from sae, so the header follows the tails by one
+* short local stage however slow the drawn SAEB line is. Its nmos sets that stage at ss.
+XM43 HB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM44 HB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* len = nand(saeb, hb): high as soon as saeb falls, low only once the header is off
+XM21A LEN SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21B LEN HB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22A LEN SAEB LENS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22B LENS HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eq = nor(sae, len): low one stage after sae rises, high only after the tails and header are off
+* 2 um so eq, about 18 fF with its drawn wire, is high well within the shortest reset at ss
+XM25 EQM SAE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM26 EQ LEN EQM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um so eq, about 18 fF with its drawn wire, falls with the tails
+XM27 EQ SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM28 EQ LEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sense_amp

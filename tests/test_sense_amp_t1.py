@@ -52,10 +52,18 @@ def test_t1_rejects_missing_input():
 def test_netlist_reads_back():
     devices = sense_amp.read_devices()
     assert devices["M3"] == ("FN", "DL", "CS", "VSS", "n", 16.0, 0.25)
-    assert devices["M17"][1] == "SAEB" and devices["M17"][4] == "p"
-    assert devices["M13"][1] == "SAE"
+    assert devices["M17"][1] == "HB" and devices["M17"][4] == "p"
+    assert devices["M13"][1] == "SAE" and devices["M5"][1] == "SAE"
     text = sense_amp.subcircuit(devices)
     assert sense_amp.read_devices(text) == devices
+
+
+def test_header_follows_sae_through_the_local_driver():
+    devices = sense_amp.read_devices()
+    on_saeb = sorted(name for name, spec in devices.items() if spec[1] == "SAEB")
+    assert on_saeb == ["M21A", "M22A"]
+    assert devices["M43"][:2] == ("HB", "SAE") and devices["M44"][:2] == ("HB", "SAE")
+    assert devices["M7"][1] == "HB"
 
 
 def test_netlist_sizes_change_only_where_asked():
