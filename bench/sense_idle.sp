@@ -6,14 +6,20 @@
 
 Vsupply vdd 0 {vdd}
 
-* sense enable, a gate as strong as the control's nand into a copy of its sae and saeb drivers
+* sense enable, a copy of the control's stages from SET1 on, with the output latch pulse gate on sae
 Vsaen saesrc 0 PWL(0 0 {tidle} 0 {tidle+100p} {vdd})
-XS1N saen saesrc 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XS1P saen saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XS2N sae saen 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2P sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XS3N saeb sae 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3P saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS1N set2 saesrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1P set2 saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS2N set3 set2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P set3 set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS3N saen set3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3P saen set3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4N sae saen 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4P sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5N saeb sae 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5P saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS6N qpulse sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS6P qpulse sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * estimated wire loads of the enable lines from the control to the row
 Cwire_est_sae sae 0 10f
 Cwire_est_saeb saeb 0 10f
@@ -78,9 +84,10 @@ Cblb8 blb8 0 30f
 Cbl12 bl12 0 30f
 Cblb12 blb12 0 30f
 
+* isolation held conducting, as at the top level
 XDUT bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb sae preb
++ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb 0 preb
 + dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd 0 sense_row
 * estimated wire loads of the amplifier outputs to the output latches, outside the row in both its forms
 Cwire_est_outp0 outp0 0 2f

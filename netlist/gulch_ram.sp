@@ -75,6 +75,16 @@ XSR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SAE SAEB VSS PREB
 + DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 OUTP0 OUTP1 OUTP2 OUTP3 OUTN0 OUTN1 OUTN2 OUTN3 VDD VSS sense_row
 
+* estimated wire loads of the amplifier outputs to the output latches
+Cwire_est_outp0 OUTP0 VSS 2f
+Cwire_est_outn0 OUTN0 VSS 2f
+Cwire_est_outp1 OUTP1 VSS 2f
+Cwire_est_outn1 OUTN1 VSS 2f
+Cwire_est_outp2 OUTP2 VSS 2f
+Cwire_est_outn2 OUTN2 VSS 2f
+Cwire_est_outp3 OUTP3 VSS 2f
+Cwire_est_outn3 OUTN3 VSS 2f
+
 * write drivers
 XWD0 DR0 WREN DL0 DLB0 VDD VSS write_driver
 XWD1 DR1 WREN DL1 DLB1 VDD VSS write_driver
