@@ -45,7 +45,8 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        capacitance counted in C_L. The offset bench prints the residual after an opposite decision
        and the shortest reset.
      - The project's residual row (10 mV, every corner, 30 samples), which the planted fault that
-       removes the NMOS half must fail at ss.
+       removes the NMOS half is meant to fail at ss. With the present EQ gate the PMOS half alone
+       equalizes the outputs (1.0 mV at ss), so the fault is not caught and is listed as a miss.
    * - R4
      - serious
      - With transparent input latches, a new address reaches the open row at 250 MHz at ss, and the
@@ -177,7 +178,8 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
      - The header and the latch tail are off before the transmission gate equalizes, and the keeper
        only holds the level.
      - The macro bench's rest level at 200 MHz (the rest_error row) and at 250 MHz
-       (``make stretch``), and the sense_rest bench.
+       (``make stretch``), taken where SAE passes VDD/10, before the latch tail conducts, and the
+       sense_rest bench.
    * - U4
      - moderate
      - Revised plan, by reading. A rest level near V_on could make the first delay term meaningless.
@@ -189,7 +191,9 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
    * - U5
      - serious
      - Revised plan, by reading. The data line trailed the bitline by 85 mV at a 100 mV split at sf.
-     - The tap ends the wordline, the data lines settle onto the frozen bitlines, and only then does
-       SAE isolate them and fire.
+     - The tap ends the wordline, and the data lines settle onto the frozen bitlines before SAE
+       fires. The column mux's isolation is held on through the decision, so the amplifier's
+       kickback is shared with the bitlines, because an isolation switched off ahead of the tail
+       left the kickback on the data lines alone and lowered their split.
      - The data-line split printed by the macro and trim benches, and the dl_ratio row (at least 0.9
        of the bitline split at every corner).

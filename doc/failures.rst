@@ -337,3 +337,80 @@ The column mux's read pass, isolation and data-line precharge were widened in th
 layout script still drew the old widths, and LVS on the drawn row failed in CI (3 um against 2 um),
 which also left the crossed-pair fault with nothing to turn from pass to fail. The script's mux sizes
 now follow the netlist, and the row passes DRC and LVS again.
+
+Rest level taken on the SAE edge
+--------------------------------
+The macro bench took the outputs' common level where SAE crosses VDD/2. At ff the control's SAE rises
+in about 187 ps, and the latch tail conducts about 80 ps before that crossing, so the figure caught the
+start of the decision, 53 to 114 mV below VDD/2 on a 100 ps largest step and 25 to 49 mV on a 25 ps
+step. Before the edge the level is within 17 mV of VDD/2 (``python3 bench/rest_trace.py --corner ff``,
+schematic). The macro bench now takes the level where SAE passes VDD/10, as the row's rest bench
+does.
+
+Isolation switched off ahead of the tail
+----------------------------------------
+An isolation enable two stages ahead of SAE lowered the data-line ratio to 0.770 to 0.824 at sf and
+0.868 to 0.912 at tt (macro bench, schematic), because the tail's kickback then landed on the isolated
+data lines alone. With the isolation held on, so that the kickback is shared with the bitlines, the
+ratio is 0.873 at sf and 0.895 at ff, still under 0.9. The row is open with its three attempts.
+
+Larger SAE drivers moved the rest level
+---------------------------------------
+SAE and SAEB drivers of 6/12 and 3/6 um, sized for the drawn row's enable wire, cut the SAE edge at ss
+from 420 to 281 ps but cost 65 fJ at tt, and SAEB then fell 80 ps after SAE's half-swing crossing
+instead of 115 ps. The drivers were kept at 4/8 and 2/4 um.
+
+Lighter replica wordline pull-up
+--------------------------------
+Cutting the RWL-gated PMOS of the precharge gate to 1.26 um, with the WLEN PMOS at 4 um, made the
+replica wordline earlier, to -34.4 ps at fs and -3.0 ps at sf (trim bench, schematic). Both kept their
+widths.
+
+Slow local enables on the drawn row
+-----------------------------------
+The 0.42 um LEN inverter and EQ pull-down each drove 7 to 13 fF of drawn wire, and SAEB carried the
+four headers over 84 fF, so EQ fell 156 ps after SAE and the header turned on after the
+preamplifier's gain was spent. Each amplifier now has its own header driver from SAE, LEN is a NAND of
+SAEB and the header gate, and the EQ gate is stronger. SAEB then carries 27 fF of wire.
+
+Header-gate links beside the preamplifier outputs
+-------------------------------------------------
+The header-gate links ran 0.8 um beside the FN and FP links and coupled 1.9 fF into each at the
+decision. Moved away, the coupling is 0.4 fF and the extracted offset sigma at tt went from 9.97 to
+8.30 mV (sense row offset bench, 30 samples).
+
+Local tail driver
+-----------------
+Firing the tails from SAEB through a local inverter added two stages, about 100 ps of idle delay, and
+gave 10.1 mV of extracted offset sigma at tt. The tails stay on SAE.
+
+Header-gate track split by the channel router
+---------------------------------------------
+The layout script's channel router split the header-gate track in two within each slice and left one
+piece unconnected, so LVS failed. The track is now kept whole.
+
+Transmission-gate fault no longer caught
+----------------------------------------
+With the stronger EQ gate the PMOS half of the transmission gate alone equalizes the outputs, and the
+planted fault that leaves out the NMOS half gives 1.0 mV of residual at ss against 0.2 mV nominal
+(offset bench, one nominal run each, schematic), far inside the 10 mV row. The fault is kept and
+listed as a miss.
+
+Row benches stronger than the control
+-------------------------------------
+The row's benches drove SAE through a 16/8 um inverter and called it a copy of the control's driver,
+which is 4/8 um behind three smaller stages. The benches understated the row's energy by about
+0.09 pJ a read and gave a faster SAE edge than the macro. They now carry an exact copy of the
+control's stages from SET1 on, with the output latch pulse gate on SAE.
+
+Control energy
+--------------
+Split by device group at tt, the control's 1.54 pJ a read went mostly to the enables' own charge
+(about 0.85 pJ on SAE, SAEB, WLEN, PREB and QLAT), with the SAE driver alone at 432 fJ. Taking the
+isolation gates off SAE and halving the PREB driver and its gate's pull-ups brought control to
+1.42 pJ and a read to 4.23 pJ (``make energy CORNER=tt``, schematic). A smaller access latch and
+SAEB driver saved 18 fJ but made WLEN 17 ps later, and narrower edge-pulse and QLAT PMOS devices
+saved 28 fJ but made QLAT 26 ps later; both were withdrawn. The sense row's local header drivers,
+needed on the drawn row, then added 0.23 pJ, and a read is 4.59 pJ. The unselected bitlines droop
+1.0 to 1.1 V in every read, about 0.36 pJ to restore, which only a shorter or column-selected
+wordline would cut. The row is open.
