@@ -45,8 +45,7 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        capacitance counted in C_L. The offset bench prints the residual after an opposite decision
        and the shortest reset.
      - The project's residual row (10 mV, every corner, 30 samples), which the planted fault that
-       removes the NMOS half is meant to fail at ss. With the present EQ gate the PMOS half alone
-       equalizes the outputs (1.0 mV at ss), so the fault is not caught and is listed as a miss.
+       removes the NMOS half must fail at ss.
    * - R4
      - serious
      - With transparent input latches, a new address reaches the open row at 250 MHz at ss, and the

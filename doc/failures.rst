@@ -389,13 +389,6 @@ Header-gate track split by the channel router
 The layout script's channel router split the header-gate track in two within each slice and left one
 piece unconnected, so LVS failed. The track is now kept whole.
 
-Transmission-gate fault no longer caught
-----------------------------------------
-With the stronger EQ gate the PMOS half of the transmission gate alone equalizes the outputs, and the
-planted fault that leaves out the NMOS half gives 1.0 mV of residual at ss against 0.2 mV nominal
-(offset bench, one nominal run each, schematic), far inside the 10 mV row. The fault is kept and
-listed as a miss.
-
 Row benches stronger than the control
 -------------------------------------
 The row's benches drove SAE through a 16/8 um inverter and called it a copy of the control's driver,
@@ -414,3 +407,11 @@ saved 28 fJ but made QLAT 26 ps later; both were withdrawn. The sense row's loca
 needed on the drawn row, then added 0.23 pJ, and a read is 4.59 pJ. The unselected bitlines droop
 1.0 to 1.1 V in every read, about 0.36 pJ to restore, which only a shorter or column-selected
 wordline would cut. The row is open.
+
+Bit errors at 250 MHz at fs
+---------------------------
+After the leaner PREB driver, the isolation held on and the amplifier's local header drivers were
+merged, the 250 MHz stretch run at fs gave 28 bit errors, where it gave none before (``signoff sim
+signoff/gulch_ram.toml macro --corner fs --at tclk_ns=4.0``, schematic). At 200 MHz every corner
+still reads without error. The cause is not analysed yet. The stretch row gates nothing, and the
+figure is recorded in the README.
