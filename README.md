@@ -236,7 +236,7 @@ runs at most five at once.
 | Energy bench at tt | 541 | 2,116 |
 | Offset, sense-idle and noise-margin decks | a few seconds a sample | |
 | Unit tests | 103 | |
-| Whole CI run (`.ci/run` on a fresh clone, 8 cores) | about 1,800 s of wall time (23:54 to 00:24 UTC), of which 1,346 s in the macro's rows and 74 s in the sense row's; that run failed on the sense row's LVS, mended since | |
+| Whole CI run (`.ci/run` on a fresh clone of commit c75c954, 8 cores) | 1,972 s of wall time (05:27 to 06:00 UTC), of which 1,527 s in the macro's rows, 245 s in its fault and 81 s in the sense row's rows; SIGNOFF OPEN for the macro and SIGNOFF PASS for the sense row | |
 
 ## Verification
 
