@@ -57,8 +57,7 @@ def main():
     accesses = macro.pattern()
 
     if options.waves:
-        if options.corner not in macro.kit.CORNERS:
-            sys.exit(f"unknown corner '{options.corner}'; the corners are {', '.join(macro.kit.CORNERS)}")
+        macro.known_corner(options.corner)
         wave_path = Path(options.waves)
         vdd = macro.kit.CORNERS[options.corner]["vdd"]
     else:
