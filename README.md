@@ -167,10 +167,12 @@ offset --corner tt --samples 30` and the same at ss, ff, sf and fs, on commit 51
 | Offset sigma (mV) | 8 (judged at tt) | 7.71 | 19.6, does not decide | 8.74 | 6.75 | 10.1 | met at tt |
 | Residual, largest (mV) | | 0.64 | 159 | 0.15 | 0.26 | 0.48 | |
 
-The drawn SAE net carries 97 fF of wire and SAEB 27 fF, and each amplifier output about 12.6 fF. At
-ss the latch regenerates too slowly against that output wire, and a first decision after an idle
-takes 892 ps (405 ps at tt, one nominal run each) against 250 ps, so the macro's configuration still
-simulates the schematic row. The picture of the row is `doc/sense_row.png`.
+The drawn SAE net carries 97 fF of wire and SAEB 27 fF, and each amplifier output about 12.6 fF
+(`signoff extract signoff/sense_row.toml`, the row as drawn now). At ss the latch regenerates too
+slowly against that output wire. A first decision after an idle takes 892 ps at ss and 405 ps at tt
+against 250 ps (one nominal run each of the sense-idle bench on the extracted row of commit bed88f6,
+before the benches' enable copy was corrected), so the macro's configuration still simulates the
+schematic row. The picture of the row is `doc/sense_row.png`.
 
 ![Sense row layout](doc/sense_row.png)
 
