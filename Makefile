@@ -38,7 +38,7 @@ stretch: setup array layout
 
 # each block's shortest bench at the crossings of the ranges; a failed bench is recorded and fails the target at the end
 CROSSINGS := ss_hot,sf_hot,ff_low,ss_res_low,ff_res_high
-CROSSING_BENCHES := snm offset sense_idle trim
+CROSSING_BENCHES := snm offset trim back_to_back
 crossings: setup array layout
 	mkdir -p build/crossings
 	rm -f build/crossings/failed.txt

@@ -50,14 +50,20 @@ def pattern():
 
 
 def sources(accesses, period, vdd, codes):
-    """PWL sources with 100 ps edges; inputs change at the falling clock edge, half a period before they are taken."""
+    """PWL sources with 100 ps edges; inputs change at the falling clock edge, half a period before they are taken.
+
+    An access is (write, word, data), or None for an idle cycle."""
     cycles = [(False, 0, 0)] + accesses
     codes = [codes[0]] + list(codes)
     levels = {name: [] for name in INPUTS}
-    for index, ((write, word, data), code) in enumerate(zip(cycles, codes)):
-        values = {"CE": 1, "WE": int(write)}
-        values.update({f"A{bit}": (word >> bit) & 1 for bit in range(6)})
-        values.update({f"D{bit}": (data >> bit) & 1 for bit in range(4)})
+    for index, (access, code) in enumerate(zip(cycles, codes)):
+        # an idle cycle (None) takes CE low and holds the other inputs
+        values = {"CE": 0}
+        if access is not None:
+            write, word, data = access
+            values = {"CE": 1, "WE": int(write)}
+            values.update({f"A{bit}": (word >> bit) & 1 for bit in range(6)})
+            values.update({f"D{bit}": (data >> bit) & 1 for bit in range(4)})
         values.update({f"TRIM{bit}": (code >> bit) & 1 for bit in range(3)})
         change = START_NS + index * period - period / 2
         for name, value in values.items():
@@ -103,6 +109,11 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
         lines.append(f"Xqn{bit} qo{bit} q{bit} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {kit.junctions(0.42)}")
         lines.append(f"Xqp{bit} qo{bit} q{bit} vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 {kit.junctions(0.84)}")
 
+    # power-up start, with no operating point
+    # an operating point cost up to 450 s at sf, since ngspice passes over the whole matrix for each .ic
+    # node in every iteration. The run starts from these states with every other node at 0 V, and the
+    # dummy cycle settles the logic. The keeper divider and the amplifier outputs start at VDD/2, since
+    # they settle over microseconds
     chance = random.Random(seed)
     active = chance.random() < 0.5
     # ACT is a port of control, so its node is named at the top level
@@ -112,6 +123,8 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
             bit = chance.random() < 0.5
             states.append(f"v(xdut.xarr.x{row}_{column}.q)={vdd if bit else 0}")
             states.append(f"v(xdut.xarr.x{row}_{column}.qb)={0 if bit else vdd}")
+    states += [f"v(xdut.{node}{bit})={vdd / 2:g}" for node in ("outp", "outn") for bit in range(4)]
+    states.append(f"v(xdut.xsr.vmid)={vdd / 2:g}")
     for start in range(0, len(states), 8):
         lines.append(".ic " + " ".join(states[start:start + 8]))
 
@@ -122,7 +135,7 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
     probes += [f"v(xdut.outp{bit})" for bit in range(4)] + [f"v(xdut.outn{bit})" for bit in range(4)]
     probes += list(extra) + ["i(vdut)"]
     lines += [
-        f".tran {step_ps}p {stop:.4f}n 0 {step_ps}p",
+        f".tran {step_ps}p {stop:.4f}n 0 {step_ps}p uic",
         # KLU halves the CPU time of this 13,000-unknown matrix against the default sparse solver
         ".option klu",
         ".control",

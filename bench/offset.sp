@@ -1,166 +1,38 @@
-* sense row offset, bit 0 through its mux, each trial after an opposite decision and a 2 ns reset
-.param vcm={vdd-0.05} dtrial=0 dpre=-0.1
-.param taccess=0.3n tpre=1n thigh=1n treset=2n
-.param ttrial={tpre+thigh+treset}
+* sense row, bit 0 through its mux: offset and residual after an opposite decision and a 2 ns reset, and offset, delay and level after a long idle from either rail
 * the row's own level; a configuration that lists the drawn row supplies it in place of this one
 .include netlist/sense_row.sp
+.include bench/sense_fixture.sp
 
-Vsupply vdd 0 {vdd}
+* every amplifier output starts at a rail for the idle runs, as an .ic on it would: the .ic holds a start
+* node at its rail through the operating point, and the search sets that rail's resistor to 1 ohm; a start
+* node has no other connection, so no current flows in its resistor once the transient runs
+Rhigh_outp0 outp0 high_outp0 1e12
+Rlow_outp0 outp0 low_outp0 1e12
+Rhigh_outn0 outn0 high_outn0 1e12
+Rlow_outn0 outn0 low_outn0 1e12
+Rhigh_outp1 outp1 high_outp1 1e12
+Rlow_outp1 outp1 low_outp1 1e12
+Rhigh_outn1 outn1 high_outn1 1e12
+Rlow_outn1 outn1 low_outn1 1e12
+Rhigh_outp2 outp2 high_outp2 1e12
+Rlow_outp2 outp2 low_outp2 1e12
+Rhigh_outn2 outn2 high_outn2 1e12
+Rlow_outn2 outn2 low_outn2 1e12
+Rhigh_outp3 outp3 high_outp3 1e12
+Rlow_outp3 outp3 low_outp3 1e12
+Rhigh_outn3 outn3 high_outn3 1e12
+Rlow_outn3 outn3 low_outn3 1e12
+.ic v(high_outp0)={vdd} v(low_outp0)=0 v(high_outn0)={vdd} v(low_outn0)=0
++ v(high_outp1)={vdd} v(low_outp1)=0 v(high_outn1)={vdd} v(low_outn1)=0
++ v(high_outp2)={vdd} v(low_outp2)=0 v(high_outn2)={vdd} v(low_outn2)=0
++ v(high_outp3)={vdd} v(low_outp3)=0 v(high_outn3)={vdd} v(low_outn3)=0
 
-* sense enable, a copy of the control's stages from SET1 on, with the output latch pulse gate on sae
-Vsaen saesrc 0 PWL(0 0 {tpre} 0 {tpre+100p} {vdd} {tpre+thigh} {vdd} {tpre+thigh+100p} 0
-+ {ttrial} 0 {ttrial+100p} {vdd})
-XS1N set2 saesrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1P set2 saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XS2N set3 set2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2P set3 set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XS3N saen set3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3P saen set3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4N sae saen 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS4P sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XS5N saeb sae 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS5P saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS6N qpulse sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS6P qpulse sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* estimated wire loads of the enable lines from the control to the row
-Cwire_est_sae sae 0 10f
-Cwire_est_saeb saeb 0 10f
-
-* data line precharge off for each access, on again once sae has fallen
-Vpreb preb 0 PWL(0 0 {taccess} 0 {taccess+100p} {vdd} {tpre+thigh+400p} {vdd} {tpre+thigh+500p} 0
-+ {ttrial-tpre+taccess} 0 {ttrial-tpre+taccess+100p} {vdd})
-
-* column 0 of each bit selected
-Vsel0 sel0 0 {vdd}
-Vsel1 sel1 0 0
-Vsel2 sel2 0 0
-Vsel3 sel3 0 0
-Vselb0 selb0 0 0
-Vselb1 selb1 0 {vdd}
-Vselb2 selb2 0 {vdd}
-Vselb3 selb3 0 {vdd}
-
-* selected bitlines: the opposite split first, then the trial split; precharged to vdd in between
-Vbt bltrue 0 PWL(0 {vdd} {taccess} {vdd} {taccess+200p} {vcm+dpre/2} {tpre+thigh+200p} {vcm+dpre/2}
-+ {tpre+thigh+300p} {vdd} {ttrial-tpre+taccess} {vdd} {ttrial-tpre+taccess+200p} {vcm+dtrial/2})
-Vbc blcomp 0 PWL(0 {vdd} {taccess} {vdd} {taccess+200p} {vcm-dpre/2} {tpre+thigh+200p} {vcm-dpre/2}
-+ {tpre+thigh+300p} {vdd} {ttrial-tpre+taccess} {vdd} {ttrial-tpre+taccess+200p} {vcm-dtrial/2})
-* every selected pair carries the same split, so all four amplifiers decide together
-Rbl0 bltrue bl0 2k
-Rblb0 blcomp blb0 2k
-Rbl4 bltrue bl4 2k
-Rblb4 blcomp blb4 2k
-Rbl8 bltrue bl8 2k
-Rblb8 blcomp blb8 2k
-Rbl12 bltrue bl12 2k
-Rblb12 blcomp blb12 2k
-* unselected bitlines held precharged
-Rbl1 vdd bl1 2k
-Rblb1 vdd blb1 2k
-Rbl2 vdd bl2 2k
-Rblb2 vdd blb2 2k
-Rbl3 vdd bl3 2k
-Rblb3 vdd blb3 2k
-Rbl5 vdd bl5 2k
-Rblb5 vdd blb5 2k
-Rbl6 vdd bl6 2k
-Rblb6 vdd blb6 2k
-Rbl7 vdd bl7 2k
-Rblb7 vdd blb7 2k
-Rbl9 vdd bl9 2k
-Rblb9 vdd blb9 2k
-Rbl10 vdd bl10 2k
-Rblb10 vdd blb10 2k
-Rbl11 vdd bl11 2k
-Rblb11 vdd blb11 2k
-Rbl13 vdd bl13 2k
-Rblb13 vdd blb13 2k
-Rbl14 vdd bl14 2k
-Rblb14 vdd blb14 2k
-Rbl15 vdd bl15 2k
-Rblb15 vdd blb15 2k
-* bitline load of the array, 16 cells and the wire
-Cbl0 bl0 0 30f
-Cblb0 blb0 0 30f
-Cbl4 bl4 0 30f
-Cblb4 blb4 0 30f
-Cbl8 bl8 0 30f
-Cblb8 blb8 0 30f
-Cbl12 bl12 0 30f
-Cblb12 blb12 0 30f
-
-* isolation held conducting, as at the top level
-XDUT bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 sae saeb 0 preb
-+ dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd 0 sense_row
-* estimated wire loads of the amplifier outputs to the output latches, outside the row in both its forms
-Cwire_est_outp0 outp0 0 2f
-Cwire_est_outn0 outn0 0 2f
-Cwire_est_outp1 outp1 0 2f
-Cwire_est_outn1 outn1 0 2f
-Cwire_est_outp2 outp2 0 2f
-Cwire_est_outn2 outn2 0 2f
-Cwire_est_outp3 outp3 0 2f
-Cwire_est_outn3 outn3 0 2f
-
-* write driver of bit 0 with wren low: pull-down junctions and the headed hold pair
-XWN1 dl0 0 wn1 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWN3 dlb0 0 wn3 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWN2 wn1 0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWN4 wn3 0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWH wh vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWP1 dl0 dlb0 wh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWP2 dlb0 dl0 wh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* output latch inputs of bit 0
-XLP1 setb outp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLP2 setb outp0 ls 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLN1 resetb outn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN2 resetb outn0 lr 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLS ls 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLR lr 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* time marks for the delay runs: a breakpoint every 25 ps through the decision, which the search places
+Vmarks marks 0 PWL(0 0)
+Rmarks marks 0 1k
 
 .control
-set num_threads=1
-setplot const
-let low = -0.04
-let high = 0.04
-let worst = 0
-let trial = 0
-while trial < 10
-  let middle = (low + high) / 2
-  let previous = -0.1
-  if middle < 0
-    let previous = 0.1
-  end
-  alterparam dtrial = $&middle
-  alterparam dpre = $&previous
-  reset
-  tran 5p 5.4n 0 10p
-  let tenth = 0.1 * v(vdd)[0]
-  meas tran edge when v(sae)=$&tenth rise=2
-  let residue = v(outp0) - v(outn0)
-  meas tran left find residue at=$&edge
-  meas tran decided find residue at=5.35n
-  set decided = $&decided
-  set left = $&left
-  setplot const
-  destroy all
-  let picked = $decided
-  if picked > 0
-    let high = middle
-  else
-    let low = middle
-  end
-  if abs($left) > worst
-    let worst = abs($left)
-  end
-  let trial = trial + 1
-end
-let offset = 500 * (low + high)
-let residual = 1000 * worst
-echo "offset_mv = $&offset"
-echo "residual_mv = $&residual"
+let modes = 3
 .endc
+.include bench/sense_search.sp
 .end

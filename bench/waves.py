@@ -122,7 +122,8 @@ def rest(waves, bit, start, stop, vdd):
 
 
 def judge(path, accesses, period_ns, start_ns, vdd):
-    """Figures of the whole-macro run. accesses are (write, word, data) from cycle 1 on; cycle 0 is the dummy."""
+    """Figures of the whole-macro run. accesses are (write, word, data), or None for an idle cycle, from cycle 1 on;
+    cycle 0 is the dummy."""
     waves = read(path)
     for name in ("time", "v(clk)", "v(xdut.qlat)", "v(xdut.preb)", "v(xdut.sae)", "i(vdut)"):
         if name not in waves:
@@ -133,11 +134,14 @@ def judge(path, accesses, period_ns, start_ns, vdd):
     figures, errors = [], 0
     read_energy, write_energy = [], []
 
-    for index, (write, word, data) in enumerate(accesses, start=1):
+    for index, access in enumerate(accesses, start=1):
         edge = begin + index * period
         following = edge + period
         if following > time[-1]:
             raise WaveError(f"{path} ends before cycle {index} does")
+        if access is None:
+            continue
+        write, word, data = access
         spent = energy(time, waves["i(vdut)"], vdd, edge, following)
         (write_energy if write else read_energy).append(spent)
         if write:

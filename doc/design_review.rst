@@ -45,8 +45,8 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        capacitance counted in C_L; on the drawn row it is a low-threshold device, since a standard
        one left 36 mV at ss against the latch and the outputs' wire. The offset bench prints the
        residual after an opposite decision and the shortest reset.
-     - The project's residual row (10 mV, every corner, 30 samples), which the planted fault that
-       removes the NMOS half must fail at ss.
+     - The project's residual row (10 mV, every corner, 30 samples), and its nominal-device row (5
+       mV, every corner), which the planted fault that removes the NMOS half must fail.
    * - R4
      - serious
      - With transparent input latches, a new address reaches the open row at 250 MHz at ss, and the
@@ -111,7 +111,7 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        own mismatch can decide.
      - The amplifier is benched with both outputs started at VDD and at VSS, at every corner, and
        held to the offset and delay limits.
-     - The sense-idle bench and its four rows at every corner with 30 samples.
+     - The offset bench's four idle-start rows at every corner with 30 samples.
    * - T1
      - serious
      - First cut, measured. The detector fired with the real wordline, before the bitline moved, so
@@ -135,7 +135,7 @@ key (no colon) names work in ``signoff/pending`` that is not built yet.
        over a clock stop, and from 0 V the latch did not resolve.
      - A poly-resistor divider shared by the row, passed to the outputs while SAE is low, holds them
        near VDD/2 between decisions.
-     - The sense-idle bench's four rows at every corner, the macro bench's rest level at each rising
+     - The offset bench's four idle-start rows at every corner, the macro bench's rest level at each rising
        SAE (the rest_error row at 200 MHz and the stretch run at 250 MHz), and the divider's noise
        test.
    * - T4
@@ -218,15 +218,15 @@ in ``doc/failures.rst`` with its cause and fix.
      - Extracted row at ss: the outputs stayed 36 mV apart after the shortest reset, and the trial
        after it did not decide.
      - Low-threshold gate and keeper NMOS.
-     - The residual row at every corner (30 samples, extracted row), and the planted fault that
-       removes the gate's NMOS half.
+     - The residual row at every corner (30 samples, extracted row), and the nominal residual row,
+       which the planted fault that removes the gate's NMOS half fails.
    * - D2
      - serious
      - Extracted row: the first decision after an idle took 368 ps at tt, and more than 1.2 ns at
        ss, with about 12 fF of wire on each output and SAE rising in 600 ps at ss.
      - A wider latch, the header gate's wire cut by moving the hold reset to SAEB, LEN from the
        header gate, and SAE and its predriver twice as wide.
-     - The sense-idle bench's four rows at every corner (30 samples, extracted row).
+     - The offset bench's four idle-start rows at every corner (30 samples, extracted row).
    * - D3
      - serious
      - Extracted row: a change from column 0 to 1 started the new column's bitlines 20 mV apart,
@@ -242,3 +242,21 @@ in ``doc/failures.rst`` with its cause and fix.
        still ISO track.
      - The split row of the macro bench, whose first read follows 64 writes.
 
+The macro at the code the search keeps
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - ss, 1.62 V, 125 C, code 2: the access reset stage by stage, and every second back-to-back
+       read failed.
+     - All delay stages reset together; ACTB ends SAE.
+     - The back_to_back rows, every corner and ss_hot.

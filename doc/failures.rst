@@ -505,3 +505,80 @@ schematic row gave 27 to 37 mV. The sweep reads word 0 at even codes and word 5 
 different columns and rows, so a difference of about 8 mV between those two reads shows as an
 alternating step. Its cause was not analysed. The smallest step is 15.4 mV at fs and the largest
 58.1 mV at sf; both rows stay open.
+
+Access reset in series
+----------------------
+At ss, 1.62 V and 125 C with code 2, the code that the trim search keeps there, every second read of a
+run of back-to-back reads kept the word before (back-to-back bench at the ss_hot crossing, 10 bit
+errors, working tree before this change). The access ended itself in series: QLAT, then ACT, DET and
+each delay stage that had fired, one after the other at about 330 ps a stage, then TAPB, SET1 and
+SAE. SAE fell 1.7 ns after the next rising edge, so the next access found SAED still high, and QLAT
+fired at once and ended that access before its wordline ran. Every delay stage is now precharged from
+a buffered copy of ACT, so the chain restores in one stage time whatever the code, and ACTB takes SET1
+low as the access resets, so SAE no longer waits for the chain. At code 2 SAE now falls 0.37 ns or
+more before the next edge at ss_hot, and no read there loses its data.
+
+Read access at ss and 125 C with code 2
+---------------------------------------
+At the ss_hot crossing the first read after an idle cycle took 4.48 ns at code 2 and 3.97 to 4.05 ns
+at code 1 (back-to-back bench, working tree before this change), against 4.0 ns. SAE waited for the
+replica wordline's fall, 0.3 ns after WLEN, and then for four inverters, although the data lines there
+have come within 4 percent of the bitlines 0.2 ns after the wordline's fall. SET1 now starts from WLEN, and the
+replica wordline's driver is scaled down by the 13 percent of its load that SET1 no longer takes, so
+the replica still rises with the wordline at ss and sf. The access is then 3.61 to 3.67 ns at code 1
+and 4.12 to 4.23 ns at code 2 (back-to-back bench at ss_hot, this change). Four more attempts did not
+bring code 2 inside 4.0 ns:
+
+- SET1 driving the SAE predriver directly, two inverters shorter. The larger gate slowed SET1 by as
+  much as the inverters had taken, and SAE rose at the same time.
+- The read load at 50 fF in place of 77 fF. The split at code 1 rose to 164 mV at sf, and widening the
+  delay stages' and replica cells' stacks by a third shortened a stage by only 6 percent, because a
+  stage's delay is mostly its output inverter's slow edge. Twice the wordline driver's WLEN pmos, which
+  was to cut the untracked share, delayed the wordline's rise by 70 ps.
+- Q as a node of the output latch's nand pair, so that a set reaches Q in one gate. Reads of 1 gained
+  0.1 ns but reads of 0 gained nothing, and in the sizing bench the latch did not hold a set within
+  the 200 ps QLAT pulse at fs when its own node carried the 20 fF load.
+- The row predecode and column decode ahead of the registers, which then hold the P and SELB lines,
+  with WLEN no longer held back for them. The wordline rose 0.18 ns earlier and code 2 read in 3.85 to
+  3.93 ns at ss_hot, but the split at code 1 fell to 60.6 mV at fs, SEL rose after the wordline in a
+  write that follows a read, and SELB settled only 59 ps ahead of the wordline at sf (whole-macro
+  diagnostic runs of a working-tree variant at ss_hot, fs, ff and sf). It was not taken.
+
+The access row at code 2 stays open at ss_hot.
+
+Amplifier decks' cost and convergence
+-------------------------------------
+A clean-clone CI run spent about 26,000 s of ngspice CPU, most of it in the sense-idle and offset
+decks, which ran each mismatch sample as separate decks at the default tolerances, and in the
+planted fault that removes the transmission gate's NMOS half, which reran the 30-sample residual row
+at every corner. The offset search and both idle starts now run as one deck a sample, with the
+operating point found once and each start rail applied through a resistor that the search sets to
+1 ohm, and the fault is judged on the residual of the nominal device at every corner. Tightening
+the time step showed that the old idle-start delays had not converged: they differed by up to 80 ps
+from a converged run. A larger step alone then moved the offset search's flip point by 0.7 mV at
+ff, which a trtol of 1 mended. Breakpoints every 25 ps through the whole decision cost 20 percent
+more and were limited to the search's own marks, readings interpolated at fixed times drifted from
+the crossings, and an alterparam with a reset between trials cost as much as a new run. The
+working-tree runs of these tries were measured on the extracted row and not kept.
+
+Whole-macro operating point
+---------------------------
+Each whole-macro run began with an operating point of 72 to 952 Newton iterations (runs of the macro,
+trim and back-to-back benches at the five corners), and in a deck at tt the matrix load took nearly
+all of the operating point's 98 s. In the operating point ngspice clears the row of each node that an
+.ic holds by a pass over every node of the matrix, in each iteration, and the bench held 514 nodes:
+both sides of every cell and the access latch. Holding q alone halved that cost, but the operating
+point then needed as many iterations at sf (949), and it took 458 s of the back-to-back bench's CPU
+there. An operating point by a short transient (optran) ignored the .ic and left the cells at 0.77 V,
+nodesets in place of the .ic flipped three cells, and a start with the access latch idle needed as
+many iterations. The benches now start from power-up with no operating point: the cells, the access
+latch, the amplifier outputs and the keeper divider's output take their .ic states and every other
+node starts at 0 V, and the dummy cycle settles the logic. The back-to-back bench at sf then took
+124 s, and the trim sweep at sf 192 s against 898 s, with fewer runs beside them on the machine.
+
+The start state moves the figures of the short benches. Between the operating-point start and the
+power-up start the back-to-back reads moved by up to 18 ps and 2.6 mV, and the trim sweep at sf by up
+to 7 mV a code, with its steps from 29.9 to 38.4 mV at the smallest and 62.1 to 53.6 mV at the largest.
+The two words of the sweep alternate in the same way as on the drawn row ("Trim step on the drawn
+row"), so part of that alternation comes from the state the run starts in, which is arbitrary at
+power-up.

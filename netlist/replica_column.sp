@@ -1,14 +1,14 @@
 .subckt replica_column WLEN ACT RWL DET VDD VSS
 
 * replica wordline driver
-* the wordline driver scaled by its load, about 20 fF against 145 fF, so that RWL rises and falls with a real
+* the wordline driver scaled by its load, about 18 fF against 145 fF, so that RWL rises and falls with a real
 * wordline at every corner; the long stack stands for a 0.12 um one
 XWN1 RWLB WLEN WX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWN2 WX1 VDD WX2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWN3 WX2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWP RWLB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWIN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XWIP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWIN RWL RWLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
+XWIP RWL RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.73 l=0.15 ad=0.2117 as=0.2117 pd=2.04 ps=2.04
 Cwire_est_rwl RWL VSS 3f
 
 * replica cells

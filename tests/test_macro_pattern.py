@@ -73,3 +73,19 @@ def test_standalone_takes_the_extracted_row(tmp_path, monkeypatch):
     text = netlist.read_text()
     assert ".subckt sense_row A\n.ends\n" in text
     assert ".subckt col_mux" not in text and ".subckt sense_amp" not in text
+
+
+def test_power_up_start_holds_both_sides_of_each_cell_and_mid_rail_outputs():
+    text, start = macro.deck(Path("/x/header.spice"), Path("/x/cells.spice"), [(False, 0, 0)], 5.0, 1.8, [1], 1,
+                             Path("/x/macro.data"), 100)
+    held = " ".join(line[4:] for line in text.splitlines() if line.startswith(".ic "))
+    states = dict(item.split("=") for item in held.split())
+    for row in range(16):
+        for column in range(16):
+            q = float(states[f"v(xdut.xarr.x{row}_{column}.q)"])
+            assert float(states[f"v(xdut.xarr.x{row}_{column}.qb)"]) == pytest.approx(1.8 - q)
+    assert float(states["v(xdut.act)"]) == pytest.approx(1.8 if start == "active" else 0.0)
+    for node in ["v(xdut.xsr.vmid)"] + [f"v(xdut.{side}{bit})" for side in ("outp", "outn") for bit in range(4)]:
+        assert float(states[node]) == pytest.approx(0.9)
+    transient = next(line for line in text.splitlines() if line.startswith(".tran "))
+    assert transient.split()[-1] == "uic"

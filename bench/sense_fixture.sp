@@ -1,13 +1,18 @@
-* sense row after a long idle, outputs started at vdd and then at vss, bit 0 through its mux
-.param vcm={vdd-0.05} dtrial=0 start=1
-.param tidle=200n
-* the row's own level; a configuration that lists the drawn row supplies it in place of this one
-.include netlist/sense_row.sp
+.param vcm={vdd-0.05} dtrial=0 dpre=-0.1
+.param taccess=0.3n tpre=1n thigh=1n treset=2n
+.param ttrial={tpre+thigh+treset}
+
+* truncation error taken at its estimate, not at a seventh of it: the output difference early in a
+* decision is far below the tolerance kept on the outputs, and the default moved a flip point 0.7 mV at ff
+.option trtol=1
+* KLU halves the factor and solve time here for the same figures; it breaks .noise, which these decks do not run
+.option klu
 
 Vsupply vdd 0 {vdd}
 
 * sense enable, a copy of the control's stages from SET1 on, with the output latch pulse gate on sae
-Vsaen saesrc 0 PWL(0 0 {tidle} 0 {tidle+100p} {vdd})
+Vsaen saesrc 0 PWL(0 0 {tpre} 0 {tpre+100p} {vdd} {tpre+thigh} {vdd} {tpre+thigh+100p} 0
++ {ttrial} 0 {ttrial+100p} {vdd})
 XS1N set2 saesrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1P set2 saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XS2N set3 set2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,8 +29,9 @@ XS6P qpulse sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436
 Cwire_est_sae sae 0 10f
 Cwire_est_saeb saeb 0 10f
 
-* data line precharge off for the access that ends the idle
-Vpreb preb 0 PWL(0 0 {tidle-0.7n} 0 {tidle-0.6n} {vdd})
+* data line precharge off for each access, on again once sae has fallen
+Vpreb preb 0 PWL(0 0 {taccess} 0 {taccess+100p} {vdd} {tpre+thigh+400p} {vdd} {tpre+thigh+500p} 0
++ {ttrial-tpre+taccess} 0 {ttrial-tpre+taccess+100p} {vdd})
 
 * column 0 of each bit selected
 Vsel0 sel0 0 {vdd}
@@ -37,9 +43,12 @@ Vselb1 selb1 0 {vdd}
 Vselb2 selb2 0 {vdd}
 Vselb3 selb3 0 {vdd}
 
-* selected bitlines precharged through the idle, then the trial split
-Vbt bltrue 0 PWL(0 {vdd} {tidle-0.7n} {vdd} {tidle-0.5n} {vcm+dtrial/2})
-Vbc blcomp 0 PWL(0 {vdd} {tidle-0.7n} {vdd} {tidle-0.5n} {vcm-dtrial/2})
+* selected bitlines: the opposite split first, then the trial split; precharged to vdd in between
+* the decks alter entries 5 and 7 (opposite split) and 13 (trial split) of these lists in place
+Vbt bltrue 0 PWL(0 {vdd} {taccess} {vdd} {taccess+200p} {vcm+dpre/2} {tpre+thigh+200p} {vcm+dpre/2}
++ {tpre+thigh+300p} {vdd} {ttrial-tpre+taccess} {vdd} {ttrial-tpre+taccess+200p} {vcm+dtrial/2})
+Vbc blcomp 0 PWL(0 {vdd} {taccess} {vdd} {taccess+200p} {vcm-dpre/2} {tpre+thigh+200p} {vcm-dpre/2}
++ {tpre+thigh+300p} {vdd} {ttrial-tpre+taccess} {vdd} {ttrial-tpre+taccess+200p} {vcm-dtrial/2})
 * every selected pair carries the same split, so all four amplifiers decide together
 Rbl0 bltrue bl0 2k
 Rblb0 blcomp blb0 2k
@@ -115,74 +124,3 @@ XLN1 resetb outn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XLN2 resetb outn0 lr 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLS ls 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLR lr 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* every amplifier output starts at the rail; the row's keeper must bring them back over the idle
-.ic v(outp0)={start*vdd} v(outn0)={start*vdd} v(outp1)={start*vdd} v(outn1)={start*vdd}
-+ v(outp2)={start*vdd} v(outn2)={start*vdd} v(outp3)={start*vdd} v(outn3)={start*vdd}
-
-.control
-set num_threads=1
-setplot const
-let rail = 0
-while rail < 2
-  if rail = 0
-    alterparam start = 1
-  else
-    alterparam start = 0
-  end
-  let low = -0.04
-  let high = 0.04
-  let trial = 0
-  while trial < 8
-    let middle = (low + high) / 2
-    alterparam dtrial = $&middle
-    reset
-    tran 10p 201.2n 0 200p
-    let difference = v(outp0) - v(outn0)
-    meas tran decided find difference at=201.15n
-    set decided = $&decided
-    setplot const
-    destroy all
-    let picked = $decided
-    if picked > 0
-      let high = middle
-    else
-      let low = middle
-    end
-    let trial = trial + 1
-  end
-  alterparam dtrial = 0.05
-  reset
-  tran 10p 201.2n 0 200p
-  let half = 0.5 * v(vdd)[0]
-  let difference = v(outp0) - v(outn0)
-  let common = 0.5 * (v(outp0) + v(outn0)) - half
-  meas tran enable when v(sae)=$&half rise=1
-  meas tran level find common at=199.9n
-  meas tran peak max difference from=$&enable to=201.2n
-  * an output pair that never separates reports the whole window as its delay
-  let delay = 1e12 * (201.2e-9 - enable)
-  if peak > half
-    meas tran resolved when difference=$&half rise=1 from=$&enable
-    let delay = 1e12 * (resolved - enable)
-  end
-  set delay = $&delay
-  set level = $&level
-  setplot const
-  destroy all
-  let offset = 500 * (low + high)
-  let delay = $delay
-  let level = 1000 * $level
-  if rail = 0
-    echo "offset_vdd_mv = $&offset"
-    echo "delay_vdd_ps = $&delay"
-    echo "level_vdd_mv = $&level"
-  else
-    echo "offset_vss_mv = $&offset"
-    echo "delay_vss_ps = $&delay"
-    echo "level_vss_mv = $&level"
-  end
-  let rail = rail + 1
-end
-.endc
-.end
