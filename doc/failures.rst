@@ -546,6 +546,14 @@ bring code 2 inside 4.0 ns:
 
 The access row at code 2 stays open at ss_hot.
 
+Data lines at ff, 1.98 V and 125 C with high passives
+------------------------------------------------------
+With SAE started from WLEN, the data lines have less time to settle onto the frozen bitlines before
+SAE. At the ff_res_high crossing the smallest data-line split over the bitline split fell from 0.927
+to 0.888, at code 0 (trim bench of make crossings, commit bd85037), and at sf in the macro bench
+from 0.890 to 0.865. At ff_res_high it is 0.916 at code 1 and 0.919 at code 2, the code that the
+search keeps there. No fix has been tried yet, and the figure is listed in ``signoff/pending``.
+
 Amplifier decks' cost and convergence
 -------------------------------------
 A clean-clone CI run spent about 26,000 s of ngspice CPU, most of it in the sense-idle and offset

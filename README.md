@@ -7,7 +7,8 @@ a 16 x 16 array of 6T cells, precharge, a 4:1 column mux, write drivers, registe
 wordline drivers, and a self-timed read path. A replica bitline, discharged by replica cells from a
 wordline that rises with the real one, trips a detector. A chain of eight delay stages, each
 discharged through a scaled replica cell stack, follows it, and a static 3-bit trim code selects the
-tap that ends the wordline. The data lines then settle onto the frozen bitlines before the sense
+tap that ends the wordline. When the access ends, every stage of the chain is precharged at once from a
+buffered copy of the access latch, so the reset takes one stage time whatever the code. The data lines then settle onto the frozen bitlines before the sense
 enable fires the amplifiers. The amplifiers are charge-holding double-tail latches whose
 outputs are equalized through a CMOS transmission gate and held near VDD/2 between decisions by a
 poly-resistor divider that the row shares.
@@ -16,8 +17,8 @@ The macro reads and writes at the five locked corners in ngspice with its sense 
 extracted (DRC clean, LVS matched); the other blocks are simulated from their schematics. The
 real-number model, the trim search, its flow, the production procedure and the datasheet are not
 built yet. Every row that is not met is listed in `signoff/pending`; the main open rows are the energy
-per access, the amplifier's first decision after an idle at ss, tt and fs, the data-line split at sf
-and the trim step.
+per access, the amplifier's first decision after an idle at ss, tt and fs, the data-line split at sf,
+the trim step, and the read access at code 2 at ss, 1.62 V and 125 C.
 
 ## Block diagram
 
@@ -31,7 +32,8 @@ and the trim step.
                     |                                                  tap mux (TRIM[2:0]) -> TAPB
                     |<--------------------- TAPB ends WLEN, so the wordline falls and freezes the split
                     |   four inverters for the data lines to settle, then SAE, SAEB fire the amplifiers
-                    |   QLAT closes the output latches and ends the access, then PREB
+                    |   QLAT closes the output latches and ends the access (ACT falls), then PREB;
+                    |   ACT's fall ends SAE and resets every delay stage at once
                     v
             +------------- bitcell array, 16 rows x 16 columns -------------+
   PREB ---> | precharge and equalize, one per column                        |
@@ -71,70 +73,92 @@ wire loads; signoff's own table marks the macro's rows "on the schematic" for th
 Until the trim search exists, the macro bench applies the fixed code 1 at every
 corner and says so in its output.
 
-The macro rows come from `signoff sim signoff/gulch_ram.toml macro --corner tt,ss,ff,sf,fs -j 5` on
-commit 8ed9197, which runs `bench/macro.py` at 200 MHz and, for the rows at 250 MHz, at
-`tclk_ns=4.0`. A range is the smallest and largest over the reads. The split row's limit is judged on
-the smallest of the four bits of each read. The outputs' common level is taken where SAE passes
-VDD/10, before the latch tail conducts.
+Unless a table says otherwise, its figures come from the whole `signoff run signoff/gulch_ram.toml`
+in the clean-clone CI run of commit bd85037 (the cost table below). The macro bench (`bench/macro.py`)
+runs at 200 MHz at every corner, and at 250 MHz (`tclk_ns=4.0`) at tt and fs. A range is the smallest
+and largest over the reads. The split row's limit is judged on the smallest of the four bits of each
+read. The outputs' common level is taken where SAE passes VDD/10, before the latch tail conducts.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Bit errors at 250 MHz (stretch) | 0 | 0 | 51 | 0 | 0 | 48 | missed at ss and fs |
-| Read access (ns) | 4.0 (stretch 2.5) | 2.61 to 2.65 | 3.78 to 3.92 | 2.11 to 2.17 | 2.16 to 2.21 | 3.30 to 3.42 | met, stretch missed at tt, ss, fs |
-| Bitline split at SAE, code 1 (mV) | 60 to 150 | 94 to 99 | 94 to 104 | 91 to 100 | 130 to 141 | 63 to 69 | met |
-| Data-line over bitline split | 0.9 at least | 0.947 to 0.962 | 0.968 to 0.994 | 0.923 to 0.949 | 0.890 to 0.944 | 0.980 to 0.997 | missed at sf |
-| Outputs' common level from VDD/2 at SAE, 200 MHz (mV) | 100 | 7 to 53 | 1 to 82 | 5 to 21 | 0 to 14 | 13 to 78 | met |
-| The same at 250 MHz (mV) | 100 | 5 to 55 | 4 to 76 | 4 to 21 | 0 to 12 | 17 to 76 | judged at tt and fs, met at every corner |
-| Wordline kick, bitline above VDD (mV) |  | 51 to 152 | 79 to 134 | 64 to 151 | 51 to 152 | 49 to 142 |  |
-| QLAT falling to PREB falling (ns) | 0 or more | 0.31 | 0.45 | 0.25 | 0.26 | 0.38 | met |
-| Energy per read / write (pJ) | 2.5 at tt | 6.96 / 3.91 | 5.33 / 3.19 | 9.50 / 5.38 | 8.41 / 4.72 | 5.85 / 3.29 | missed |
+| Bit errors at 250 MHz (stretch) | 0 | 0 | not run | not run | not run | 0 | met at tt and fs |
+| Read access (ns) | 4.0 (stretch 2.5) | 2.40 to 2.47 | 3.47 to 3.59 | 1.93 to 2.00 | 1.97 to 2.02 | 3.02 to 3.14 | met, stretch missed at ss and fs |
+| Bitline split at SAE, code 1 (mV) | 60 to 150 | 95 to 103 | 98 to 106 | 91 to 101 | 134 to 143 | 63 to 68 | met |
+| Data-line over bitline split | 0.9 at least | 0.925 to 0.947 | 0.958 to 0.980 | 0.908 to 0.933 | 0.865 to 0.914 | 0.972 to 0.986 | missed at sf |
+| Outputs' common level from VDD/2 at SAE, 200 MHz (mV) | 100 | 14 to 53 | 8 to 78 | 9 to 18 | 1 to 21 | 9 to 76 | met |
+| The same at 250 MHz (mV) | 100 | 14 to 52 | not run | not run | not run | 10 to 81 | met at tt and fs |
+| Wordline kick, bitline above VDD (mV) |  | 51 to 149 | 35 to 125 | 63 to 149 | 50 to 155 | 51 to 133 |  |
+| QLAT falling to PREB falling (ns) | 0 or more | 0.30 | 0.44 | 0.25 | 0.26 | 0.38 | met |
+| Energy per read / write (pJ) | 2.5 at tt | 6.98 / 3.96 | 5.47 / 3.17 | 9.50 / 5.46 | 8.40 / 4.78 | 5.87 / 3.31 | missed |
 
-The amplifier rows come from the whole `signoff run signoff/gulch_ram.toml` on commit fbca981 (30
-fixed-seed mismatch samples at each corner, one bit of the extracted sense row, its SAE driven through
-a copy of the control's stages); the read load that changed after it is not part of these decks. The
-cell's noise margin is from the `snm` bench in the same run.
+CI runs the 250 MHz rows at tt and fs. `make stretch`, which runs them at all five corners, was not
+run on this build.
+
+The back-to-back bench (`bench/back_to_back.py`) runs the whole macro at code 2, the longer of the
+two codes that the search keeps on this design (code 1 where split(0) reaches 50 mV, code 2 at fs and
+at the ss_hot, ff_low and ff_res_high crossings). It writes a 0x0 word (row 3, column group 1) and a 0xF word (row 12, column
+group 3), leaves one cycle idle, and reads the two words alternately four times at 200 MHz. The last
+row is the time from SAE's fall to the next rising edge, which must stay positive for the next access
+to start clean.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma (mV) | 8 | 4.26 | 4.58 | 5.46 | 4.24 | 4.79 | met |
-| Residual, largest (mV) | 10 | 0.13 | 2.85 | 0.12 | 0.13 | 0.14 | met |
-| Offset sigma after an idle from VDD / VSS (mV) | 8 | 5.57 / 5.98 | 3.93 / 4.33 | 6.09 / 6.12 | 4.93 / 6.63 | 5.37 / 5.53 | met |
-| Delay for 50 mV after an idle from VDD (ps) | 250 | 225 to 276 | 352 to 496 | 188 to 223 | 179 to 237 | 265 to 325 | missed at tt, ss and fs |
-| Delay for 50 mV after an idle from VSS (ps) | 250 | 208 to 313 | 290 to 358 | 194 to 224 | 209 to 246 | 271 to 342 | missed at tt, ss and fs |
+| Bit errors, code 2 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read access, code 2 (ns) | 4.0 | 2.71 to 2.76 | 3.90 to 3.94 | 2.24 to 2.29 | 2.23 to 2.25 | 3.50 to 3.59 | met |
+| SAE's fall ahead of the next edge (ns) |  | 1.95 | 0.63 | 2.46 | 2.49 | 1.06 |  |
+
+Each amplifier row comes from 30 fixed-seed mismatch samples at each corner, one bit of the extracted
+sense row with its SAE driven through a copy of the control's stages. One run a sample (`bench/offset.sp`)
+finds the offset by a search, each trial after an opposite decision, and then the offset and the delay
+for 50 mV with both outputs started at VDD and at VSS after a 200 ns idle. The nominal residual comes
+from `bench/residual.sp` and the cell's noise margin from the `snm` bench.
+
+| Row | Limit | tt | ss | ff | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| Offset sigma (mV) | 8 | 4.31 | 4.61 | 5.48 | 4.28 | 4.79 | met |
+| Residual, largest (mV) | 10 | 0.12 | 2.87 | 0.11 | 0.12 | 0.14 | met |
+| Residual, nominal device (mV) | 5 | 0.11 | 0.20 | 0.10 | 0.11 | 0.11 | met |
+| Offset sigma after an idle from VDD / VSS (mV) | 8 | 5.09 / 5.45 | 4.28 / 4.71 | 5.41 / 6.34 | 4.40 / 6.32 | 5.64 / 5.40 | met |
+| Delay for 50 mV after an idle from VDD (ps) | 250 | 236 to 277 | 415 to 555 | 193 to 217 | 189 to 218 | 291 to 340 | missed at tt, ss and fs |
+| Delay for 50 mV after an idle from VSS (ps) | 250 | 246 to 284 | 349 to 413 | 205 to 233 | 209 to 250 | 295 to 337 | missed at tt, ss and fs |
 | Cell read static noise margin (mV) | 120 at least | 237 | 226 | 258 | 185 | 290 | met |
 
-After the bench's 200 ns idle the outputs have come back only part of the way to VDD/2: they start
-the decision 110 to 160 mV above it from VDD and about 230 mV below it from VSS. The keeper divider,
-held to 2 uA at ff, restores the drawn outputs' larger capacitance with a time constant of about
-0.5 us by estimate (about 2 MOhm of divider against 280 fF of outputs), and the latch decides more slowly from those levels and against the outputs' 13 fF of wire
-(`doc/failures.rst`, "Drawn row slow to decide").
+The residual row's limit is 10 mV over the samples, and the nominal row holds the nominal device to
+half of it, since every sample carries the nominal residual and the 30 samples at ss reach 2.7 mV above
+it. After the bench's 200 ns idle the outputs have come back only part of the way to VDD/2. The keeper
+divider, held to 2 uA at ff, restores the drawn outputs' larger capacitance with a time constant of
+about 0.5 us by estimate (about 2 MOhm of divider against 280 fF of outputs), and the latch decides
+more slowly from those levels and against the outputs' 13 fF of wire (`doc/failures.rst`, "Drawn row
+slow to decide").
 
-The trim sweep (`signoff sim signoff/gulch_ram.toml trim --corner tt,ss,ff,sf,fs -j 3` on commit
-8ed9197, which runs `bench/trim_sweep.py`) gives the smallest bitline split of the four bits at SAE
-for each code, with the data-line split beside it, in mV. Every read of the sweep changes column.
+The trim sweep (`bench/trim_sweep.py`, the trim bench of the same run) gives the smallest bitline split
+of the four bits at SAE for each code, with the data-line split beside it, in mV. Every read of the
+sweep changes column.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, bitline / data line | 64 / 62 | 99 / 94 | 128 / 123 | 173 / 168 | 193 / 184 | 237 / 228 | 262 / 250 | 300 / 288 |
-| ss | 66 / 65 | 103 / 101 | 127 / 124 | 169 / 167 | 191 / 186 | 234 / 227 | 259 / 256 | 298 / 295 |
-| ff | 58 / 53 | 100 / 94 | 126 / 117 | 171 / 160 | 193 / 180 | 243 / 227 | 262 / 246 | 309 / 291 |
-| sf | 87 / 80 | 142 / 128 | 175 / 160 | 230 / 210 | 267 / 245 | 325 / 297 | 366 / 338 | 411 / 381 |
-| fs | 40 / 39 | 69 / 68 | 88 / 86 | 117 / 115 | 134 / 132 | 166 / 164 | 181 / 180 | 213 / 209 |
+| tt, bitline / data line | 67 / 62 | 104 / 99 | 129 / 121 | 168 / 159 | 194 / 185 | 240 / 229 | 257 / 244 | 307 / 295 |
+| ss | 67 / 63 | 104 / 100 | 130 / 126 | 172 / 166 | 195 / 189 | 238 / 228 | 262 / 251 | 302 / 290 |
+| ff | 54 / 49 | 97 / 90 | 124 / 114 | 169 / 155 | 193 / 178 | 242 / 224 | 263 / 244 | 310 / 288 |
+| sf | 91 / 79 | 141 / 126 | 182 / 160 | 235 / 208 | 273 / 247 | 327 / 296 | 377 / 336 | 425 / 385 |
+| fs | 40 / 38 | 69 / 67 | 87 / 84 | 118 / 116 | 130 / 126 | 166 / 161 | 178 / 174 | 212 / 209 |
 
 | Term | Budget | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Step, smallest to largest (mV) | 35 to 50 | 20.4 to 45.0 | 21.9 to 42.3 | 19.4 to 49.4 | 33.3 to 58.1 | 15.4 to 31.9 | missed |
-| Untracked share, tap to wordline fall (mV) | sf less fs at most 50 | 23.7 | 26.5 | 23.2 | 38.0 | 14.2 | met (23.8) |
-| Spread of split(0) over the corners (mV) | 70 | | | | | | met (47.2) |
-| Replica wordline after the real one (ps) | 0 or more | -1.7 | 1.5 | -2.6 | 10.5 | -18.4 | missed |
+| Step, smallest to largest (mV) | 35 to 50 | 17.3 to 49.9 | 23.0 to 43.5 | 21.8 to 48.9 | 38.4 to 53.6 | 11.9 to 35.4 | missed |
+| Untracked share, tap to wordline fall (mV) | sf less fs at most 50 | 26.4 | 25.8 | 21.1 | 35.9 | 14.5 | met (21.4) |
+| Spread of split(0) over the corners (mV) | 70 | | | | | | met (50.9) |
+| Replica wordline after the real one (ps) | 0 or more | -3.6 | 7.7 | -7.0 | 13.1 | -23.8 | missed at tt, ff and fs |
 
 Split(1) lies inside the 60 to 150 mV window at every corner (the split_code1 row), so code 1 is the
-macro bench's fixed code. The step follows the trip level of each stage's inverter, which is why it
-grows from fs to sf, and on the drawn row it also alternates between the sweep's two words
-(`doc/failures.rst`, "Trim step on the drawn row").
+macro bench's fixed code. A search that keeps the first code whose split reaches 50 mV, plus one,
+keeps code 1 at tt, ss, ff and sf and code 2 at fs. The step follows the trip level of each stage's
+inverter, which is why it grows from fs to sf. On the drawn row it also alternates between the
+sweep's two words, and at sf it moves by up to 8 mV with the state that the run starts in
+(`doc/failures.rst`, "Trim step on the drawn row" and "Whole-macro operating point").
 
-The energy per access at tt comes from `make energy CORNER=tt` on commit 8ed9197, which runs the
+The energy per access at tt comes from `make energy CORNER=tt` on commit bd85037, which runs the
 macro pattern with every top-level instance on its own supply source (extracted sense row, code 1,
 200 MHz). The sum of the blocks equals the undivided supply within its 0.5 percent check. The budget
 column is the plan's, for a read.
@@ -142,32 +166,31 @@ column is the plan's, for a read.
 | Block | Read (pJ) | Write (pJ) | Budget (pJ) |
 |---|---|---|---|
 | Input registers | 0.247 | 0.253 | 0.25 |
-| Control with its WLEN, SAE and PREB drivers | 2.358 | 0.946 | 0.55 |
-| Replica column | 0.141 | 0.181 | 0.12 |
-| Delay chain and tap mux | 0.213 | 0.090 | 0.08 |
+| Control with its WLEN, SAE and PREB drivers | 2.391 | 0.965 | 0.55 |
+| Replica column | 0.134 | 0.174 | 0.12 |
+| Delay chain and tap mux | 0.231 | 0.125 | 0.08 |
 | Predecoder and column select | 0.210 | 0.491 | 0.20 |
-| Wordline drivers and wordlines | 0.257 | 0.279 | 0.45 |
-| Precharge | 0.394 | 0.652 | 0.08 |
-| Sense row | 2.867 | 0.867 | 0.30 |
-| Data-line read load | 0.006 | -0.002 | |
-| Write drivers | 0.021 | 0.105 | |
-| Output latches into the bench's 20 fF loads | 0.249 | 0.000 | 0.15 |
-| Array | 0.000 | 0.051 | |
-| Total | 6.964 | 3.913 | 2.18 (limit 2.5, target 2.2) |
+| Wordline drivers and wordlines | 0.258 | 0.278 | 0.45 |
+| Precharge | 0.398 | 0.652 | 0.08 |
+| Sense row | 2.831 | 0.866 | 0.30 |
+| Data-line read load | 0.007 | -0.002 | |
+| Write drivers | 0.021 | 0.104 | |
+| Output latches into the bench's 20 fF loads | 0.248 | 0.000 | 0.15 |
+| Array | 0.000 | 0.050 | |
+| Total | 6.976 | 3.955 | 2.18 (limit 2.5, target 2.2) |
 
 On the schematic row a read cost 4.59 pJ and a write 3.23 pJ (commit 51016f6). The drawn row's wire
 loads the enables and the amplifier's own nodes far more than their estimates did (SAE 99 fF against
 10 fF, SAEB 51 fF, and in each amplifier about 87 fF over its header gate, EQ, LEN, fn, fp and
-outputs), and the wider latch and doubled SAE driver that the row needs to decide at ss add to it:
-control rose by 0.87 pJ and the sense row by 1.45 pJ. The registers and the wordline drivers are
-inside their lines, and the predecoder and column select 10 fJ over theirs since the column select
-was widened. The precharge restores the twelve unselected bitlines, which droop
-1.0 to 1.1 V in every read. The energy row is open.
+outputs), and the wider latch and doubled SAE driver that the row needs to decide at ss add to it.
+The registers and the wordline drivers are inside their lines, and the predecoder and column select
+10 fJ over theirs since the column select was widened. The precharge restores the twelve unselected
+bitlines, which droop 1.0 to 1.1 V in every read. The energy row is open.
 
 The sense row as drawn (`make layout`, 98.9 x 83.8 um) passes DRC in the kit's KLayout deck and
 Magic's rules and matches its schematic in LVS, and its offset sigma on the extracted netlist is
-4.26 mV at tt against 8 mV (30 samples), all from `signoff run signoff/sense_row.toml` on commit
-fbca981 (SIGNOFF PASS). Its drawn wire, from `signoff extract signoff/sense_row.toml`: SAE 99 fF,
+4.31 mV at tt against 8 mV (30 samples, `bench/offset_reset.sp`), all from `signoff run
+signoff/sense_row.toml` in the clean-clone CI run of commit bd85037 (SIGNOFF PASS). Its drawn wire, from `signoff extract signoff/sense_row.toml`: SAE 99 fF,
 SAEB 51 fF, PREB 23 fF, each select line 21 to 31 fF, each data line 18 fF and read node 11 fF, and in
 each amplifier the outputs 13.4 fF each, fn and fp 10.6 fF, the header gate 17.6 fF, EQ 13.5 fF and
 LEN 7.6 fF. The read nodes lie between the write selects, the header-gate and SAEB links are
@@ -178,22 +201,32 @@ picture of the row is `doc/sense_row.png`.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the locked
 corners leave out, through `bench/crossings.toml` with `signoff sim`, with the extracted sense row and
-no mismatch samples (the nominal device), on commit 8ed9197. ss_hot is ss at 1.62 V and 125 C, sf_hot
+no mismatch samples (the nominal device), on commit bd85037. ss_hot is ss at 1.62 V and 125 C, sf_hot
 is sf at 1.62 V and 125 C, ff_low is ff at 1.62 V and 125 C, ss_res_low is ss at -40 C with low
-passives and ff_res_high is ff at 125 C with high passives. Every bench ran at every crossing.
+passives and ff_res_high is ff at 125 C with high passives. Every bench ran at every crossing. The
+kept code is the first code whose split reaches 50 mV, plus one, and the back-to-back bench reads at
+code 2.
 
 | Figure | Limit | ss_hot | sf_hot | ff_low | ss_res_low | ff_res_high | Status |
 |---|---|---|---|---|---|---|---|
 | Read SNM (mV) | 120 at least | 239 | 176 | 230 | 226 | 258 | met |
-| Amplifier residual, nominal (mV) | 10 | 0.12 | 0.11 | 0.11 | 0.20 | 0.11 | met |
-| Idle delay from VDD / VSS, nominal (ps) | 250 | 352 / 335 | 298 / 295 | 261 / 286 | 374 / 292 | 205 / 214 | missed but at ff_res_high, as at the locked corners |
-| Split at code 1 (mV) | 60 to 150 | 70 | 85 | 81 | 117 | 89 | met |
-| Data-line over bitline split, smallest | 0.9 | 0.972 | 0.958 | 0.967 | 0.974 | 0.927 | met |
-| Step, smallest to largest (mV) | 35 to 50 | 15.9 to 31.9 | 16.7 to 38.7 | 15.6 to 37.7 | 25.3 to 48.6 | 16.6 to 43.5 | missed, as at the locked corners |
-| Replica wordline after the real one (ps) | 0 or more | -2.8 | 2.1 | -9.2 | 1.5 | -2.6 | missed at ss_hot, ff_low and ff_res_high |
+| Amplifier residual, nominal (mV) | 5 | 0.12 | 0.11 | 0.10 | 0.20 | 0.10 | met |
+| Idle delay from VDD / VSS, nominal (ps) | 250 | 359 / 355 | 304 / 324 | 266 / 278 | 444 / 357 | 199 / 220 | missed but at ff_res_high, as at the locked corners |
+| Split at code 0 / code 1 (mV) | 60 to 150 at code 1 | 43 / 71 | 51 / 87 | 48 / 83 | 75 / 118 | 49 / 87 | met |
+| Kept code | | 2 | 1 | 2 | 1 | 2 | |
+| Data-line over bitline split, smallest over the codes | 0.9 | 0.942 | 0.931 | 0.935 | 0.954 | 0.888 | missed at ff_res_high, at code 0 (0.916 at code 1, 0.919 at code 2) |
+| Step, smallest to largest (mV) | 35 to 50 | 12.7 to 34.6 | 16.9 to 42.8 | 14.1 to 41.2 | 26.4 to 49.7 | 18.8 to 43.0 | missed, as at the locked corners |
+| Replica wordline after the real one (ps) | 0 or more | -5.1 | 2.2 | -15.0 | 7.7 | -7.0 | missed at ss_hot, ff_low and ff_res_high |
+| Back-to-back bit errors, code 2 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Back-to-back read access, code 2 (ns) | 4.0 | 4.12 to 4.22 | 3.43 to 3.48 | 2.92 to 2.97 | 3.90 to 3.94 | 2.24 to 2.29 | missed at ss_hot |
+| SAE's fall ahead of the next edge, code 2 (ns) | | 0.36 | 1.18 | 1.71 | 0.63 | 2.46 | |
 
-The missed figures are the failures of the delay_idle, step and replica_lag rows, listed with those
-rows.
+The access at ss_hot with code 2 is listed in `signoff/pending`, with the attempts in
+`doc/failures.rst` ("Read access at ss and 125 C with code 2"). The delay stage that code 2 adds is
+about 0.5 ns there. The data-line split at ff_res_high is smallest at code 0, which the search does not
+keep there. It was 0.927 before SAE started from WLEN, and it is listed in `signoff/pending` as well.
+The other missed figures are the failures of the delay_idle, step and replica_lag rows, listed with
+those rows.
 
 ## Use
 
@@ -212,7 +245,7 @@ Other targets:
 | `make trim-sweep CORNER=tt` | The split for each of the eight codes at one corner. |
 | `make energy CORNER=tt` | The macro pattern with each top-level instance on its own supply, and the energy table by block. |
 | `make stretch` | The whole macro at 250 MHz at all five corners. |
-| `make crossings` | Each block's shortest bench at the crossings of the ranges outside the locked corners. |
+| `make crossings` | Each block's shortest bench, and the back-to-back bench, at the crossings of the ranges outside the locked corners. |
 | `make layout` | The sense-row GDS from its script, and the schematic that LVS holds it to. |
 | `make extract` | The sense row's extracted netlist (`signoff extract`), which the macro benches read when run outside signoff. |
 | `make layout-picture` | The PNG of the sense row in `doc/`. |
@@ -226,20 +259,27 @@ pytest, NumPy and gdstk come from PyPI. No other package is fetched.
 
 ## Simulation cost
 
-ngspice's own CPU time and peak memory, on one thread each, from the runs of the tables above. A
-whole-macro run holds about 2.2 GB, because ngspice keeps about 0.8 MB for every kit MOSFET, so CI
-runs at most five at once.
+ngspice's own CPU time and peak memory, on one thread each. A whole-macro run holds about 2.2 GB,
+because ngspice keeps about 0.8 MB for every kit MOSFET. The benches print their own CPU time; the
+sums come from process accounting over the clean-clone CI run of commit bd85037, with every run of
+the two configurations sharing the machine's 8 cores.
 
 | Run | CPU time (s) | Peak memory (MB) |
 |---|---|---|
-| Macro, 200 MHz, tt / ss / ff / sf / fs | 633 / 592 / 576 / 1,141 / 447 | 2,191 to 2,194 |
-| Macro, 250 MHz, tt / ss / ff / sf / fs | 591 / 520 / 549 / 1,079 / 420 | 2,190 to 2,194 |
-| Trim sweep, tt / ss / ff / sf / fs | 212 / 189 / 117 / 496 / 157 | 2,183 to 2,184 |
-| Energy bench at tt | 621 | 2,203 |
-| Offset, sense-idle and noise-margin decks | 30 to 60 s a sample of the offset deck on the extracted row | |
-| Unit tests | 93 | |
-| Whole `signoff run signoff/gulch_ram.toml` on commit fbca981, 8 cores, the run behind the amplifier rows | 2,514 s in its rows and 437 s in its fault; its verdict was SIGNOFF FAIL, on the idle-delay rows now in `signoff/pending`, a step_max row then met, and the split rows that the read load's changes since mended | |
-| Whole CI run (`.ci/run` on a fresh clone of commit d52165c, 8 cores) | 3,007 s of wall time (10:13 to 11:04 UTC), of which 2,366 s in the macro's rows, 438 s in its fault and 98 s in the sense row's rows; SIGNOFF OPEN for the macro and SIGNOFF PASS for the sense row. CI aims at 30 minutes and takes 50, since the amplifier decks now run on the extracted row | |
+| Macro, 200 MHz, tt / ss / ff / sf / fs | 1,014 / 981 / 1,006 / 1,525 / 873 | 2,195 to 2,198 |
+| Macro, 250 MHz, tt / fs | 731 / 675 | 2,195 |
+| Trim sweep, tt / ss / ff / sf / fs | 162 / 154 / 149 / 206 / 148 | 2,188 to 2,189 |
+| Back-to-back reads, tt / ss / ff / sf / fs | 82 / 86 / 88 / 113 / 78 | 2,187 to 2,188 |
+| Amplifier, residual and noise-margin decks, the fault, the sense row's configuration and the unit tests | 4,133 | |
+| Sum of ngspice CPU time over the CI run | 12,202, against a budget of 10,000 s | |
+| Wall time of the CI run (`.ci/run` on a fresh clone, 8 cores) | 33 minutes 25 s (07:38 to 08:12 UTC), against a budget of 30 minutes; SIGNOFF OPEN for the macro and SIGNOFF PASS for the sense row | |
+
+Both budgets are missed, and the miss is listed as ci_time in `signoff/pending`. The last clean-clone
+run before this build spent about 26,000 s. The amplifier's offset search and its two idle starts now
+run as one deck a sample, the transmission-gate fault is judged on the nominal residual row, and the
+whole-macro benches start from power-up with no operating point. The seven macro runs take about
+6,800 s, and the sf run alone about 25 minutes of the wall time. The energy bench at tt, outside CI,
+took 927 s and 2,207 MB.
 
 ## Verification
 
@@ -247,29 +287,34 @@ runs at most five at once.
 |---|---|---|
 | `macro` | command, `bench/macro.py` | bit_errors, and for each read access_ns, split_mv and dl_split_mv with their ratio, the outputs' level at each rising SAE, the wordline kick, the QLAT to PREB margin, and energy_pj for a read and a write |
 | `trim` | command, `bench/trim_sweep.py` | bitline and data-line split for each of the eight codes, the smallest and largest step, the untracked share and the replica wordline's lag |
-| `offset` | deck, one bit of the sense row | offset_mv by a search within one run, each trial after an opposite decision, and residual_mv |
-| `sense_idle` | deck, one bit of the sense row | offset and delay with both outputs started at VDD and at VSS after a long idle |
+| `offset` | deck, one bit of the sense row | in one run a sample: offset_mv by a search, each trial after an opposite decision, and residual_mv; then offset and delay with both outputs started at VDD and at VSS after a long idle. The sense row's configuration runs `bench/offset_reset.sp`, the same search without the idle starts |
+| `back_to_back` | command, `bench/back_to_back.py` | the whole macro at code 2: two words written, an idle cycle, then four reads that alternate a 0x0 and a 0xF word; bit_errors, access_ns, split_mv, the QLAT to PREB margin, and for each read the time from SAE's fall to the next rising edge |
+| `residual` | deck, one bit of the sense row | residual_mv of the nominal device after an opposite decision of either sign and the shortest reset |
 | `sense_rest` | deck, the sense row | the outputs' level at each rising SAE at 200 and 250 MHz, and the row's energy |
 | `snm` | deck, bitcell | rsnm_mv, the smaller butterfly lobe |
 | `make energy` | `bench/energy.py` | the macro pattern with each top-level instance on its own supply, the block table, and the sum against one supply within 0.5 percent |
 | `bench/rest_trace.py` | diagnostic, whole macro | the outputs' common level before and at each rising SAE, with VMID, from the amplifier's own nodes |
 
 The macro bench drives every input through a two-inverter buffer from a source with 100 ps edges,
-loads each Q with 20 fF and a minimum inverter, and starts the access latch and every cell in a state
-drawn from the seed. The default seed starts the latch active, so the first access must end on its own
-without a reset, and that first cycle is a dummy read. The bench writes a physical checkerboard to all
+loads each Q with 20 fF and a minimum inverter, and starts from power-up with no operating point. The
+access latch and every cell take a state drawn from the seed, the amplifier outputs and the keeper
+divider start at VDD/2, and every other node starts at 0 V. The default seed starts the latch active,
+so the first access must end on its own without a reset, and that first cycle is a dummy read. The
+trim and back-to-back benches start in the same way. The bench writes a physical checkerboard to all
 64 words, reads 16 words that cover every row and column group with the expected word alternating,
 writes the inverse to 8 of them and reads those back. A bit error is a Q that differs from the
 expected value at the next rising edge, and a read without a QLAT pulse counts four. A bench fails on
 any ngspice warning of an initial condition on a node that does not exist.
 
 The project's own rows hold the residual at 10 mV and the four idle-start figures at the offset limit
-and a 250 ps delay budget at every corner with 30 samples, the split at code 1 at 60 to 150 mV, the
+and a 250 ps delay budget at every corner with 30 samples, the nominal device's residual at 5 mV at
+every corner, the back-to-back reads at code 2 to zero bit errors and an access of 4.0 ns at every
+corner, the split at code 1 at 60 to 150 mV, the
 data-line split at 0.9 of the bitline split or more, the outputs' common level within 100 mV of VDD/2
 at 200 MHz and at 250 MHz, the trim step at 35 to 50 mV, the replica wordline no earlier than the
 real one, and the QLAT to PREB margin at zero or more. Two planted faults are patches applied to a
-copy: the NMOS half of the transmission gate removed, which the residual row fails at ss with 30
-samples, and one common-centroid input pair crossed in the layout, which LVS fails. The design review is in
+copy: the NMOS half of the transmission gate removed, which the nominal residual row fails at ss,
+and one common-centroid input pair crossed in the layout, which LVS fails. The design review is in
 `doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
 ## Layout
