@@ -526,8 +526,10 @@ replica wordline's fall, 0.3 ns after WLEN, and then for four inverters, althoug
 have come within 4 percent of the bitlines 0.2 ns after the wordline's fall. SET1 now starts from WLEN, and the
 replica wordline's driver is scaled down by the 13 percent of its load that SET1 no longer takes, so
 the replica still rises with the wordline at ss and sf. The access is then 3.61 to 3.67 ns at code 1
-and 4.12 to 4.23 ns at code 2 (back-to-back bench at ss_hot, this change). Four more attempts did not
-bring code 2 inside 4.0 ns:
+(a working-tree form of the back-to-back bench that also read at code 1, started from an operating
+point) and 4.12 to 4.22 ns at code 2 (back-to-back bench of make crossings at ss_hot, commit bd85037).
+Starting SAE from WLEN cost data-line settling at sf and ff_res_high ("Data lines at ff, 1.98 V and
+125 C with high passives"). Four more attempts did not bring code 2 inside 4.0 ns:
 
 - SET1 driving the SAE predriver directly, two inverters shorter. The larger gate slowed SET1 by as
   much as the inverters had taken, and SAE rose at the same time.
