@@ -161,31 +161,33 @@ sweep's two words, and at sf it moves by up to 8 mV with the state that the run 
 The energy per access at tt comes from `make energy CORNER=tt` on commit bd85037, which runs the
 macro pattern with every top-level instance on its own supply source (extracted sense row, code 1,
 200 MHz). The sum of the blocks equals the undivided supply within its 0.5 percent check. The budget
-column is the plan's, for a read.
+column is the revised plan's, for a read. Its line for the sense enables (SAE, SAEB and the row's other
+phases, 0.50 pJ) spans two rows of this table, since their drivers sit in control and in the sense
+row, and its line for the replica column, the delay chain and the tap mux (0.12 pJ) spans two more.
 
 | Block | Read (pJ) | Write (pJ) | Budget (pJ) |
 |---|---|---|---|
-| Input registers | 0.247 | 0.253 | 0.25 |
-| Control with its WLEN, SAE and PREB drivers | 2.391 | 0.965 | 0.55 |
-| Replica column | 0.134 | 0.174 | 0.12 |
-| Delay chain and tap mux | 0.231 | 0.125 | 0.08 |
-| Predecoder and column select | 0.210 | 0.491 | 0.20 |
-| Wordline drivers and wordlines | 0.258 | 0.278 | 0.45 |
-| Precharge | 0.398 | 0.652 | 0.08 |
-| Sense row | 2.831 | 0.866 | 0.30 |
+| Input registers | 0.247 | 0.253 | 0.18 |
+| Control with its WLEN, SAE and PREB drivers | 2.391 | 0.965 | 0.55, and part of the sense enables' 0.50 |
+| Replica column | 0.134 | 0.174 | 0.12 with the delay chain and tap mux |
+| Delay chain and tap mux | 0.231 | 0.125 | |
+| Predecoder and column select | 0.210 | 0.491 | 0.12 |
+| Wordline drivers and wordlines | 0.258 | 0.278 | 0.20 |
+| Precharge | 0.398 | 0.652 | 0.20 |
+| Sense row | 2.831 | 0.866 | 0.30 for the amplifier cores and data lines, and the rest of the sense enables' 0.50 |
 | Data-line read load | 0.007 | -0.002 | |
 | Write drivers | 0.021 | 0.104 | |
 | Output latches into the bench's 20 fF loads | 0.248 | 0.000 | 0.15 |
 | Array | 0.000 | 0.050 | |
-| Total | 6.976 | 3.955 | 2.18 (limit 2.5, target 2.2) |
+| Total | 6.976 | 3.955 | 2.32 (limit 2.5) |
 
 On the schematic row a read cost 4.59 pJ and a write 3.23 pJ (commit 51016f6). The drawn row's wire
 loads the enables and the amplifier's own nodes far more than their estimates did (SAE 99 fF against
 10 fF, SAEB 51 fF, and in each amplifier about 87 fF over its header gate, EQ, LEN, fn, fp and
 outputs), and the wider latch and doubled SAE driver that the row needs to decide at ss add to it.
-The registers and the wordline drivers are inside their lines, and the predecoder and column select
-10 fJ over theirs since the column select was widened. The precharge restores the twelve unselected
-bitlines, which droop 1.0 to 1.1 V in every read. The energy row is open.
+Every line is over its budget. The registers are 67 fJ over theirs, the wordline drivers 58 fJ, and the
+predecoder and column select 90 fJ, since the column select was widened. The precharge restores the
+twelve unselected bitlines, which droop 1.0 to 1.1 V in every read. The energy row is open.
 
 The sense row as drawn (`make layout`, 98.9 x 83.8 um) passes DRC in the kit's KLayout deck and
 Magic's rules and matches its schematic in LVS, and its offset sigma on the extracted netlist is
