@@ -242,8 +242,8 @@ in ``doc/failures.rst`` with its cause and fix.
        still ISO track.
      - The split row of the macro bench, whose first read follows 64 writes.
 
-The macro at the code the search keeps
---------------------------------------
+The macro at the code the search keeps, and CI cost
+---------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +260,11 @@ The macro at the code the search keeps
        read failed.
      - All delay stages reset together; ACTB ends SAE.
      - The back_to_back rows, every corner and ss_hot.
+   * - M2
+     - serious
+     - CI spent about 26,000 s of ngspice CPU, most of it in the sense-idle and offset decks and in a
+       fault that reran 30 samples at every corner (W5 of the revised review).
+     - One amplifier deck a sample, the fault on the nominal residual row, and whole-macro runs from
+       power-up with no operating point.
+     - The README's cost table from the clean-clone CI run of bd85037: 12,202 s, still over the
+       10,000 s budget and listed as ci_time in ``signoff/pending``.
