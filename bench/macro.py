@@ -94,7 +94,8 @@ def buffer(name, source, pin):
     ]
 
 
-def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_path, step_ps, extra=()):
+def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_path, step_ps, extra=(), stored=None):
+    """stored gives the starting data of some words, {word: data}; every other cell starts at random."""
     lines = ["gulch_ram whole macro", f".include {header_path}", f".include {netlist_path}"]
     lines += [f".include {ROOT / 'netlist' / (level + '.sp')}" for level in LEVELS]
     lines += ["Vdut vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
@@ -118,9 +119,13 @@ def deck(header_path, netlist_path, accesses, period, vdd, codes, seed, wave_pat
     active = chance.random() < 0.5
     # ACT is a port of control, so its node is named at the top level
     states = [f"v(xdut.act)={vdd if active else 0}", f"v(xdut.xctl.actb)={0 if active else vdd}"]
+    stored = stored or {}
     for row in range(16):
         for column in range(16):
             bit = chance.random() < 0.5
+            word = 4 * row + column % 4
+            if word in stored:
+                bit = bool((stored[word] >> (column // 4)) & 1)
             states.append(f"v(xdut.xarr.x{row}_{column}.q)={vdd if bit else 0}")
             states.append(f"v(xdut.xarr.x{row}_{column}.qb)={0 if bit else vdd}")
     states += [f"v(xdut.{node}{bit})={vdd / 2:g}" for node in ("outp", "outn") for bit in range(4)]

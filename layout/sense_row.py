@@ -287,7 +287,7 @@ class Channel:
         """Tracks span their pins within each slice; a net given an extent runs as one row-long track."""
         extent = extent or {}
         spans = []
-        for net in {net for net, piece in self.spans if net in extent}:
+        for net in [net for net in extent if net in self.levels]:
             low, high = extent[net]
             for (other, piece), (a, b) in self.spans.items():
                 if other == net:
@@ -542,10 +542,11 @@ def build(name="sense_row"):
     legs = Row(d, "p", 0.0, isolate.tap_y + 0.705, read, 1, 1, isolate.tap_y, "VDD")
     legs.draw()
     d.rect("nwell", -0.5, isolate.bottom - 0.4, width + 0.5, legs.top + 0.4)
-    # the shared read nodes lie between two write selects, which are still in a read, so that a column
-    # change kicks both alike; beside a read select each, they started a column's first read 20 mV apart
-    mux = Channel(d, legs.gate_pin_y + 0.5, ["SELB0", "SELB1", "SELB2", "SELB3", "SEL0"] + per_bit(["RD", "RDB"])
-                  + ["SEL1"] + per_bit(["DL", "DLB"]) + ["SEL2", "SEL3"])
+    # the read nodes and data lines lie between two supply tracks, apart from the selects, which switch as
+    # a read starts; with write selects beside them, a read right after a write to column group 0 or 2
+    # split up to 22 mV more or less than one after a write to group 1 or 3
+    mux = Channel(d, legs.gate_pin_y + 0.5, ["SELB0", "SELB1", "SELB2", "SELB3", "VDD"]
+                  + per_bit(["RD", "RDB", "DL", "DLB"]) + ["VSS", "SEL0", "SEL1", "SEL2", "SEL3"])
     writes_top = mux.top + 1.32 + tallest(write)
     writing = Row(d, "n", 0.0, writes_top, write, -1, -1, writes_top + 0.705, "VSS")
     writing.draw()
