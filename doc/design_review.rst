@@ -268,3 +268,9 @@ The macro at the code the search keeps, and CI cost
        power-up with no operating point.
      - The README's cost table from the clean-clone CI run of bd85037: 12,202 s, still over the
        10,000 s budget and listed as ci_time in ``signoff/pending``.
+   * - M3
+     - minor
+     - A read right after a write to column group 0 or 2 split up to 22 mV off; 163 mV at ff, 1.98 V,
+       -40 C.
+     - Read nodes and data lines between supply tracks, apart from the selects.
+     - The write_read rows.

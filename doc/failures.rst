@@ -592,3 +592,33 @@ to 7 mV a code, with its steps from 29.9 to 38.4 mV at the smallest and 62.1 to 
 The two words of the sweep alternate in the same way as on the drawn row ("Trim step on the drawn
 row"), so part of that alternation comes from the state the run starts in, which is arbitrary at
 power-up.
+
+Read nodes and data lines beside the write selects
+--------------------------------------------------
+A read right after a write to column group 0 or 2 split up to 22 mV more or less than one after a
+write to group 1 or 3. At ff, 1.98 V and -40 C a read of 0x0 after a write of 0xF to group 0 split
+163.4 mV at code 1, and at sf 124 to 172 mV (write-read bench, extracted row, working-tree runs on
+commit 5b7f034; the ff run in an earlier form of the bench with 0x0 and 0xF words). The read nodes had
+been placed between the write selects because those are still in a read ("Read nodes beside the read
+selects on the drawn row"), but the written group's select falls as the next read starts. SEL0
+coupled 2.05 fF to RD and 0.47 fF to RDB, SEL2 2.06 fF to DLB and 0.48 fF to DL, and ISO holds RD and
+DL together. With only those two couplings set to their counterparts' values in the extracted
+netlist, the group effect went away at tt (100.9 to 107.9 mV, against 86 to 123 mV). The mux channel
+now runs the read selects, a VDD track, the read nodes and data lines, a VSS track and the write
+selects, and every select couples alike to both sides of a bit within 3 aF. The reads then split
+100.1 to 107.5 mV at tt, ss and ff, 94.9 to 97.8 mV at fs with code 2 and 138.1 to 147.6 mV at ff,
+1.98 V and -40 C (clean-clone CI run of commit 50c96b7).
+
+At sf the reads still split 142.3 to 155.8 mV at code 1 against 150 mV. The split at SAE follows the
+wordline's fall, which comes up to 50 ps later in some reads than in others with no pattern in the
+groups written or read, and the same bench with every write replaced by a read gave 142.0 to 149.9 mV
+(a diagnostic run of the working tree). The write_read_split row stays open at sf.
+
+Idle offset after the row was redrawn
+-------------------------------------
+With the mux channel redrawn, the offset sigma after an idle from VSS rose from 6.32 to 8.22 mV at sf
+against 8 mV, and every VSS-start figure rose by 0.5 to 1.9 mV (offset bench, 30 samples, clean-clone
+CI runs of commits bd85037 and 50c96b7). Magic numbers the devices anew when the geometry changes,
+and the fixed seeds then give each device another draw of mismatch. The same 30 decks at sf on the
+new extraction with its devices put back in the former order gave 6.29 mV, and on the former
+extraction 6.32 mV, so the row moved with the draw. The offset_idle_vss row is open at sf.

@@ -7,7 +7,7 @@ XMI1P A1B A1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 p
 XMI1N A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * column 0
-* selb is the decode nand itself, into eight 3 um read gates and the drawn row's 21 to 31 fF of wire. At
+* selb is the decode nand itself, into eight 3 um read gates and the drawn row's 21 to 29 fF of wire. At
 * 1.26/0.84 um, selb settled after the wordline rose at fs, and a column's first read lost a third of its split
 XMB0P0 SELB0 A0B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMB0P1 SELB0 A1B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

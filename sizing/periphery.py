@@ -275,7 +275,7 @@ PICKS = {
     "wl_driver": wl_size(3.0, 4.5, 0.84, 1.5),
     "row_predecoder": predecoder_size(0.84, 0.84, 0.84, 1.68),
     # twice the sweep's pick of 0.84, 0.84 and 1.26 in the complements and the selb nand: the sweep loaded selb
-    # with estimated wire and judged it at tt, and on the drawn sense row (21 to 31 fF of select wire) selb
+    # with estimated wire and judged it at tt, and on the drawn sense row (21 to 29 fF of select wire) selb
     # settled after the wordline rose at fs, so a column's first read lost a third of its split
     "col_select": col_select_size(1.68, 1.68, 2.52, 0.42, 0.84),
     "out_latch": out_latch_size(0.42, 0.42, 0.84),
