@@ -36,6 +36,9 @@ def stored():
 def main():
     parser = macro.arguments(__doc__)
     parser.add_argument("--code", type=int, default=int(os.environ.get("SIGNOFF_TRIM_CODE") or trim.FIXED_CODE))
+    # at the macro bench's 100 ps the wordline's fall at sf wandered by up to 50 ps from one read to the
+    # next, and the split at SAE with it by up to 10 mV
+    parser.set_defaults(step=25.0)
     options = parser.parse_args()
     folder, header, netlist, vdd, seed = macro.setting(options, "write_read")
     cycles = accesses()
