@@ -605,14 +605,18 @@ coupled 2.05 fF to RD and 0.47 fF to RDB, SEL2 2.06 fF to DLB and 0.48 fF to DL,
 DL together. With only those two couplings set to their counterparts' values in the extracted
 netlist, the group effect went away at tt (100.9 to 107.9 mV, against 86 to 123 mV). The mux channel
 now runs the read selects, a VDD track, the read nodes and data lines, a VSS track and the write
-selects, and every select couples alike to both sides of a bit within 3 aF. The reads then split
-100.1 to 107.5 mV at tt, ss and ff, 94.9 to 97.8 mV at fs with code 2 and 138.1 to 147.6 mV at ff,
-1.98 V and -40 C (clean-clone CI run of commit 50c96b7).
+selects, and every select couples alike to both sides of a bit within 3 aF.
 
-At sf the reads still split 142.3 to 155.8 mV at code 1 against 150 mV. The split at SAE follows the
-wordline's fall, which comes up to 50 ps later in some reads than in others with no pattern in the
-groups written or read, and the same bench with every write replaced by a read gave 142.0 to 149.9 mV
-(a diagnostic run of the working tree). The write_read_split row stays open at sf.
+At sf the reads still split 142.3 to 155.8 mV at code 1 against 150 mV (clean-clone CI run of commit
+50c96b7). The split at SAE
+followed the wordline's fall, which came up to 50 ps later in some reads than in others with no
+pattern in the groups written or read, and SAE fired 1605 to 1644 ps after the edge. That was the
+simulator's largest time step of 100 ps, the macro bench's: at 50 ps the reads split 141.9 to 150.7
+mV, at 25 ps 142.8 to 148.8 mV with SAE at 1584 to 1590 ps, and at 12.5 ps 142.5 to 148.6 mV
+(write-read bench at sf, diagnostic runs of the working tree). The write-read bench now runs at 25 ps, and its reads split 99.5 to 104.7
+mV at tt, ss and ff, 142.8 to 148.8 mV at sf, 94.4 to 97.2 mV at fs with code 2 and 135.7 to 141.8
+mV at ff, 1.98 V and -40 C (clean-clone CI run of commit 228ce58). The macro, trim and back-to-back
+benches still run at 100 ps and were not rerun at a smaller step.
 
 Idle offset after the row was redrawn
 -------------------------------------

@@ -17,8 +17,9 @@ The macro reads and writes at the five locked corners in ngspice with its sense 
 extracted (DRC clean, LVS matched); the other blocks are simulated from their schematics. The
 real-number model, the trim search, its flow, the production procedure and the datasheet are not
 built yet. Every row that is not met is listed in `signoff/pending`; the main open rows are the energy
-per access, the amplifier's first decision after an idle at ss, tt and fs, the data-line split at sf,
-the trim step, and the read access at code 2 at ss, 1.62 V and 125 C.
+per access, the amplifier's first decision after an idle at ss, tt, sf and fs and its offset after an
+idle from VSS at sf, the data-line split at sf, the trim step, and the read access at code 2 at ss,
+1.62 V and 125 C.
 
 ## Block diagram
 
@@ -74,7 +75,7 @@ Until the trim search exists, the macro bench applies the fixed code 1 at every
 corner and says so in its output.
 
 Unless a table says otherwise, its figures come from the whole `signoff run signoff/gulch_ram.toml`
-in the clean-clone CI run of commit bd85037 (the cost table below). The macro bench (`bench/macro.py`)
+in the clean-clone CI run of commit 228ce58 (the cost table below). The macro bench (`bench/macro.py`)
 runs at 200 MHz at every corner, and at 250 MHz (`tclk_ns=4.0`) at tt and fs. A range is the smallest
 and largest over the reads. The split row's limit is judged on the smallest of the four bits of each
 read. The outputs' common level is taken where SAE passes VDD/10, before the latch tail conducts.
@@ -83,21 +84,21 @@ read. The outputs' common level is taken where SAE passes VDD/10, before the lat
 |---|---|---|---|---|---|---|---|
 | Bit errors at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Bit errors at 250 MHz (stretch) | 0 | 0 | not run | not run | not run | 0 | met at tt and fs |
-| Read access (ns) | 4.0 (stretch 2.5) | 2.40 to 2.47 | 3.47 to 3.59 | 1.93 to 2.00 | 1.97 to 2.02 | 3.02 to 3.14 | met, stretch missed at ss and fs |
-| Bitline split at SAE, code 1 (mV) | 60 to 150 | 95 to 103 | 98 to 106 | 91 to 101 | 134 to 143 | 63 to 68 | met |
-| Data-line over bitline split | 0.9 at least | 0.925 to 0.947 | 0.958 to 0.980 | 0.908 to 0.933 | 0.865 to 0.914 | 0.972 to 0.986 | missed at sf |
-| Outputs' common level from VDD/2 at SAE, 200 MHz (mV) | 100 | 14 to 53 | 8 to 78 | 9 to 18 | 1 to 21 | 9 to 76 | met |
-| The same at 250 MHz (mV) | 100 | 14 to 52 | not run | not run | not run | 10 to 81 | met at tt and fs |
+| Read access (ns) | 4.0 (stretch 2.5) | 2.40 to 2.47 | 3.47 to 3.60 | 1.93 to 2.00 | 1.97 to 2.02 | 3.02 to 3.14 | met, stretch missed at ss and fs |
+| Bitline split at SAE, code 1, reads that follow a read (mV) | 60 to 150 | 94 to 103 | 97 to 105 | 90 to 99 | 131 to 143 | 62 to 68 | met |
+| Data-line over bitline split | 0.9 at least | 0.928 to 0.946 | 0.958 to 0.981 | 0.908 to 0.938 | 0.866 to 0.901 | 0.971 to 0.987 | missed at sf |
+| Outputs' common level from VDD/2 at SAE, 200 MHz (mV) | 100 | 14 to 53 | 9 to 79 | 7 to 18 | 2 to 21 | 9 to 76 | met |
+| The same at 250 MHz (mV) | 100 | 14 to 53 | not run | not run | not run | 10 to 81 | met at tt and fs |
 | Wordline kick, bitline above VDD (mV) |  | 51 to 149 | 35 to 125 | 63 to 149 | 50 to 155 | 51 to 133 |  |
 | QLAT falling to PREB falling (ns) | 0 or more | 0.30 | 0.44 | 0.25 | 0.26 | 0.38 | met |
-| Energy per read / write (pJ) | 2.5 at tt | 6.98 / 3.96 | 5.47 / 3.17 | 9.50 / 5.46 | 8.40 / 4.78 | 5.87 / 3.31 | missed |
+| Energy per read / write (pJ) | 2.5 at tt | 6.98 / 3.97 | 5.47 / 3.18 | 9.51 / 5.48 | 8.40 / 4.80 | 5.87 / 3.33 | missed |
 
 CI runs the 250 MHz rows at tt and fs. `make stretch`, which runs them at all five corners, was not
 run on this build.
 
 The back-to-back bench (`bench/back_to_back.py`) runs the whole macro at code 2, the longer of the
 two codes that the search keeps on this design (code 1 where split(0) reaches 50 mV, code 2 at fs and
-at the ss_hot, ff_low and ff_res_high crossings). It writes a 0x0 word (row 3, column group 1) and a 0xF word (row 12, column
+at the ss_hot, sf_hot, ff_low and ff_res_high crossings). It writes a 0x0 word (row 3, column group 1) and a 0xF word (row 12, column
 group 3), leaves one cycle idle, and reads the two words alternately four times at 200 MHz. The last
 row is the time from SAE's fall to the next rising edge, which must stay positive for the next access
 to start clean.
@@ -105,8 +106,21 @@ to start clean.
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, code 2 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read access, code 2 (ns) | 4.0 | 2.71 to 2.76 | 3.90 to 3.94 | 2.24 to 2.29 | 2.23 to 2.25 | 3.50 to 3.59 | met |
+| Read access, code 2 (ns) | 4.0 | 2.71 to 2.75 | 3.90 to 3.99 | 2.24 to 2.29 | 2.23 to 2.25 | 3.51 to 3.59 | met |
 | SAE's fall ahead of the next edge (ns) |  | 1.95 | 0.63 | 2.46 | 2.49 | 1.06 |  |
+
+The write-read bench (`bench/write_read.py`) runs the whole macro through a write and then a read for
+each of the 16 pairs of written and read column group. The writes go to row 13, and each read takes a
+word of row 2 or 3 that holds 0x5 or 0xA from power-up, after a write of its inverse, so every read
+carries both data values. Each row runs at the code that the trim sweep keeps at its corner: code 1
+at tt, ss, ff and sf and at ff with 1.98 V and -40 C, and code 2 at fs. The bench runs at a largest
+time step of 25 ps, since at the macro bench's 100 ps the wordline's fall at sf wandered by up to
+50 ps from one read to the next and moved the split at SAE by up to 10 mV (`doc/failures.rst`, "Read
+nodes and data lines beside the write selects").
+
+| Row | Limit | tt | ss | ff | sf | fs, code 2 | ff, 1.98 V, -40 C | Status |
+|---|---|---|---|---|---|---|---|---|
+| Bitline split at SAE, read right after a write (mV) | 60 to 150 | 101 to 105 | 102 to 105 | 100 to 104 | 143 to 149 | 94 to 97 | 136 to 142 | met |
 
 Each amplifier row comes from 30 fixed-seed mismatch samples at each corner, one bit of the extracted
 sense row with its SAE driven through a copy of the control's stages. One run a sample (`bench/offset.sp`)
@@ -116,21 +130,24 @@ from `bench/residual.sp` and the cell's noise margin from the `snm` bench.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma (mV) | 8 | 4.31 | 4.61 | 5.48 | 4.28 | 4.79 | met |
-| Residual, largest (mV) | 10 | 0.12 | 2.87 | 0.11 | 0.12 | 0.14 | met |
+| Offset sigma (mV) | 8 | 4.26 | 4.35 | 5.27 | 4.48 | 4.67 | met |
+| Residual, largest (mV) | 10 | 0.13 | 2.70 | 0.12 | 0.14 | 0.14 | met |
 | Residual, nominal device (mV) | 5 | 0.11 | 0.20 | 0.10 | 0.11 | 0.11 | met |
-| Offset sigma after an idle from VDD / VSS (mV) | 8 | 5.09 / 5.45 | 4.28 / 4.71 | 5.41 / 6.34 | 4.40 / 6.32 | 5.64 / 5.40 | met |
-| Delay for 50 mV after an idle from VDD (ps) | 250 | 236 to 277 | 415 to 555 | 193 to 217 | 189 to 218 | 291 to 340 | missed at tt, ss and fs |
-| Delay for 50 mV after an idle from VSS (ps) | 250 | 246 to 284 | 349 to 413 | 205 to 233 | 209 to 250 | 295 to 337 | missed at tt, ss and fs |
+| Offset sigma after an idle from VDD / VSS (mV) | 8 | 4.99 / 6.65 | 4.18 / 6.00 | 5.25 / 6.83 | 4.14 / 8.22 | 5.64 / 6.18 | missed at sf from VSS |
+| Delay for 50 mV after an idle from VDD (ps) | 250 | 243 to 266 | 433 to 547 | 196 to 212 | 194 to 210 | 295 to 330 | missed at tt, ss and fs |
+| Delay for 50 mV after an idle from VSS (ps) | 250 | 247 to 285 | 352 to 417 | 209 to 229 | 216 to 257 | 294 to 337 | missed at tt, ss, sf and fs |
 | Cell read static noise margin (mV) | 120 at least | 237 | 226 | 258 | 185 | 290 | met |
 
 The residual row's limit is 10 mV over the samples, and the nominal row holds the nominal device to
-half of it, since every sample carries the nominal residual and the 30 samples at ss reach 2.7 mV above
-it. After the bench's 200 ns idle the outputs have come back only part of the way to VDD/2. The keeper
-divider, held to 2 uA at ff, restores the drawn outputs' larger capacitance with a time constant of
-about 0.5 us by estimate (about 2 MOhm of divider against 280 fF of outputs), and the latch decides
-more slowly from those levels and against the outputs' 13 fF of wire (`doc/failures.rst`, "Drawn row
-slow to decide").
+half of it, since every sample carries the nominal residual and the 30 samples at ss reach 2.5 mV above
+it. The extraction numbers the row's devices anew when its geometry changes, so the fixed seeds
+then draw each device's mismatch anew. The redrawn mux channel moved the offset after an idle from VSS
+at sf from 6.32 to 8.22 mV in this way, and the same decks with the devices in their former order give
+6.29 mV (`doc/failures.rst`, "Idle offset after the row was redrawn"). After the bench's 200 ns idle
+the outputs have come back only part of the way to VDD/2. The keeper divider, held to 2 uA at ff,
+restores the drawn outputs' larger capacitance with a time constant of about 0.5 us by estimate (about
+2 MOhm of divider against 280 fF of outputs), and the latch decides more slowly from those levels and
+against the outputs' 13 fF of wire (`doc/failures.rst`, "Drawn row slow to decide").
 
 The trim sweep (`bench/trim_sweep.py`, the trim bench of the same run) gives the smallest bitline split
 of the four bits at SAE for each code, with the data-line split beside it, in mV. Every read of the
@@ -138,27 +155,28 @@ sweep changes column.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, bitline / data line | 67 / 62 | 104 / 99 | 129 / 121 | 168 / 159 | 194 / 185 | 240 / 229 | 257 / 244 | 307 / 295 |
-| ss | 67 / 63 | 104 / 100 | 130 / 126 | 172 / 166 | 195 / 189 | 238 / 228 | 262 / 251 | 302 / 290 |
-| ff | 54 / 49 | 97 / 90 | 124 / 114 | 169 / 155 | 193 / 178 | 242 / 224 | 263 / 244 | 310 / 288 |
-| sf | 91 / 79 | 141 / 126 | 182 / 160 | 235 / 208 | 273 / 247 | 327 / 296 | 377 / 336 | 425 / 385 |
-| fs | 40 / 38 | 69 / 67 | 87 / 84 | 118 / 116 | 130 / 126 | 166 / 161 | 178 / 174 | 212 / 209 |
+| tt, bitline / data line | 65 / 61 | 103 / 98 | 128 / 119 | 167 / 157 | 192 / 183 | 238 / 227 | 255 / 242 | 304 / 292 |
+| ss | 65 / 62 | 104 / 100 | 129 / 125 | 170 / 165 | 193 / 187 | 236 / 226 | 260 / 248 | 300 / 288 |
+| ff | 52 / 48 | 97 / 89 | 122 / 113 | 168 / 154 | 190 / 176 | 240 / 222 | 260 / 242 | 308 / 286 |
+| sf | 87 / 77 | 146 / 128 | 182 / 162 | 233 / 206 | 272 / 246 | 324 / 293 | 375 / 335 | 421 / 381 |
+| fs | 39 / 37 | 68 / 66 | 86 / 83 | 117 / 115 | 129 / 125 | 164 / 160 | 176 / 172 | 210 / 207 |
 
 | Term | Budget | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Step, smallest to largest (mV) | 35 to 50 | 17.3 to 49.9 | 23.0 to 43.5 | 21.8 to 48.9 | 38.4 to 53.6 | 11.9 to 35.4 | missed |
-| Untracked share, tap to wordline fall (mV) | sf less fs at most 50 | 26.4 | 25.8 | 21.1 | 35.9 | 14.5 | met (21.4) |
-| Spread of split(0) over the corners (mV) | 70 | | | | | | met (50.9) |
-| Replica wordline after the real one (ps) | 0 or more | -3.6 | 7.7 | -7.0 | 13.1 | -23.8 | missed at tt, ff and fs |
+| Step, smallest to largest (mV) | 35 to 50 | 16.8 to 49.7 | 22.7 to 43.3 | 20.5 to 49.7 | 36.4 to 58.3 | 11.5 to 35.3 | missed |
+| Untracked share, tap to wordline fall (mV) | sf less fs at most 50 | 26.1 | 25.6 | 20.9 | 39.4 | 14.4 | met (24.9) |
+| Spread of split(0) over the corners (mV) | 70 | | | | | | met (48.6) |
+| Replica wordline after the real one (ps) | 0 or more | -3.6 | 7.7 | -7.0 | 13.1 | -23.9 | missed at tt, ff and fs |
 
-Split(1) lies inside the 60 to 150 mV window at every corner (the split_code1 row), so code 1 is the
-macro bench's fixed code. A search that keeps the first code whose split reaches 50 mV, plus one,
+Split(1) of the sweep's reads, which follow reads, lies inside the 60 to 150 mV window at every corner
+(the split_code1 row), so code 1 is the macro bench's fixed code. Reads right after a write are judged
+by the write-read bench above. A search that keeps the first code whose split reaches 50 mV, plus one,
 keeps code 1 at tt, ss, ff and sf and code 2 at fs. The step follows the trip level of each stage's
 inverter, which is why it grows from fs to sf. On the drawn row it also alternates between the
 sweep's two words, and at sf it moves by up to 8 mV with the state that the run starts in
 (`doc/failures.rst`, "Trim step on the drawn row" and "Whole-macro operating point").
 
-The energy per access at tt comes from `make energy CORNER=tt` on commit bd85037, which runs the
+The energy per access at tt comes from `make energy CORNER=tt` on commit 50c96b7, which runs the
 macro pattern with every top-level instance on its own supply source (extracted sense row, code 1,
 200 MHz). The sum of the blocks equals the undivided supply within its 0.5 percent check. The budget
 column is the revised plan's, for a read. Its line for the sense enables (SAE, SAEB and the row's other
@@ -171,15 +189,15 @@ row, and its line for the replica column, the delay chain and the tap mux (0.12 
 | Control with its WLEN, SAE and PREB drivers | 2.391 | 0.965 | 0.55, and part of the sense enables' 0.50 |
 | Replica column | 0.134 | 0.174 | 0.12 with the delay chain and tap mux |
 | Delay chain and tap mux | 0.231 | 0.125 | |
-| Predecoder and column select | 0.210 | 0.491 | 0.12 |
+| Predecoder and column select | 0.210 | 0.508 | 0.12 |
 | Wordline drivers and wordlines | 0.258 | 0.278 | 0.20 |
-| Precharge | 0.398 | 0.652 | 0.20 |
-| Sense row | 2.831 | 0.866 | 0.30 for the amplifier cores and data lines, and the rest of the sense enables' 0.50 |
+| Precharge | 0.398 | 0.650 | 0.20 |
+| Sense row | 2.831 | 0.861 | 0.30 for the amplifier cores and data lines, and the rest of the sense enables' 0.50 |
 | Data-line read load | 0.007 | -0.002 | |
-| Write drivers | 0.021 | 0.104 | |
+| Write drivers | 0.021 | 0.112 | |
 | Output latches into the bench's 20 fF loads | 0.248 | 0.000 | 0.15 |
 | Array | 0.000 | 0.050 | |
-| Total | 6.976 | 3.955 | 2.32 (limit 2.5) |
+| Total | 6.976 | 3.973 | 2.32 (limit 2.5) |
 
 On the schematic row a read cost 4.59 pJ and a write 3.23 pJ (commit 51016f6). The drawn row's wire
 loads the enables and the amplifier's own nodes far more than their estimates did (SAE 99 fF against
@@ -189,13 +207,14 @@ Every line is over its budget. The registers are 67 fJ over theirs, the wordline
 predecoder and column select 90 fJ, since the column select was widened. The precharge restores the
 twelve unselected bitlines, which droop 1.0 to 1.1 V in every read. The energy row is open.
 
-The sense row as drawn (`make layout`, 98.9 x 83.8 um) passes DRC in the kit's KLayout deck and
+The sense row as drawn (`make layout`, 98.9 x 84.8 um) passes DRC in the kit's KLayout deck and
 Magic's rules and matches its schematic in LVS, and its offset sigma on the extracted netlist is
-4.31 mV at tt against 8 mV (30 samples, `bench/offset_reset.sp`), all from `signoff run
-signoff/sense_row.toml` in the clean-clone CI run of commit bd85037 (SIGNOFF PASS). Its drawn wire, from `signoff extract signoff/sense_row.toml`: SAE 99 fF,
-SAEB 51 fF, PREB 23 fF, each select line 21 to 31 fF, each data line 18 fF and read node 11 fF, and in
+4.26 mV at tt against 8 mV (30 samples, `bench/offset_reset.sp`), all from `signoff run
+signoff/sense_row.toml` in the clean-clone CI run of commit 228ce58 (SIGNOFF PASS). Its drawn wire, from `signoff extract signoff/sense_row.toml`: SAE 99 fF,
+SAEB 51 fF, PREB 23 fF, each select line 21 to 29 fF, each data line 18 fF and read node 11 fF, and in
 each amplifier the outputs 13.4 fF each, fn and fp 10.6 fF, the header gate 17.6 fF, EQ 13.5 fF and
-LEN 7.6 fF. The read nodes lie between the write selects, the header-gate and SAEB links are
+LEN 7.6 fF. The read nodes and data lines run between a VDD and a VSS track, apart from the select
+lines, so that every select couples alike to both sides of a bit, within 3 aF. The header-gate and SAEB links are
 mirrored about each amplifier, and the gate and keeper nmos are low-threshold devices under the kit's LVTN layer. The
 picture of the row is `doc/sense_row.png`.
 
@@ -203,7 +222,7 @@ picture of the row is `doc/sense_row.png`.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the locked
 corners leave out, through `bench/crossings.toml` with `signoff sim`, with the extracted sense row and
-no mismatch samples (the nominal device), on commit bd85037. ss_hot is ss at 1.62 V and 125 C, sf_hot
+no mismatch samples (the nominal device), on commit 50c96b7. ss_hot is ss at 1.62 V and 125 C, sf_hot
 is sf at 1.62 V and 125 C, ff_low is ff at 1.62 V and 125 C, ss_res_low is ss at -40 C with low
 passives and ff_res_high is ff at 125 C with high passives. Every bench ran at every crossing. The
 kept code is the first code whose split reaches 50 mV, plus one, and the back-to-back bench reads at
@@ -213,20 +232,20 @@ code 2.
 |---|---|---|---|---|---|---|---|
 | Read SNM (mV) | 120 at least | 239 | 176 | 230 | 226 | 258 | met |
 | Amplifier residual, nominal (mV) | 5 | 0.12 | 0.11 | 0.10 | 0.20 | 0.10 | met |
-| Idle delay from VDD / VSS, nominal (ps) | 250 | 359 / 355 | 304 / 324 | 266 / 278 | 444 / 357 | 199 / 220 | missed but at ff_res_high, as at the locked corners |
-| Split at code 0 / code 1 (mV) | 60 to 150 at code 1 | 43 / 71 | 51 / 87 | 48 / 83 | 75 / 118 | 49 / 87 | met |
-| Kept code | | 2 | 1 | 2 | 1 | 2 | |
-| Data-line over bitline split, smallest over the codes | 0.9 | 0.942 | 0.931 | 0.935 | 0.954 | 0.888 | missed at ff_res_high, at code 0 (0.916 at code 1, 0.919 at code 2) |
-| Step, smallest to largest (mV) | 35 to 50 | 12.7 to 34.6 | 16.9 to 42.8 | 14.1 to 41.2 | 26.4 to 49.7 | 18.8 to 43.0 | missed, as at the locked corners |
-| Replica wordline after the real one (ps) | 0 or more | -5.1 | 2.2 | -15.0 | 7.7 | -7.0 | missed at ss_hot, ff_low and ff_res_high |
+| Idle delay from VDD / VSS, nominal (ps) | 250 | 359 / 355 | 305 / 324 | 267 / 279 | 445 / 358 | 200 / 220 | missed but at ff_res_high, as at the locked corners |
+| Split at code 0 / code 1 (mV) | 60 to 150 at code 1 | 42 / 71 | 49 / 86 | 46 / 82 | 73 / 117 | 47 / 86 | met |
+| Kept code | | 2 | 2 | 2 | 1 | 2 | |
+| Data-line over bitline split, smallest over the codes | 0.9 | 0.945 | 0.935 | 0.940 | 0.953 | 0.900 | missed at ff_res_high, at code 0 (0.8995) |
+| Step, smallest to largest (mV) | 35 to 50 | 12.5 to 34.5 | 16.2 to 42.7 | 13.6 to 41.3 | 26.1 to 49.4 | 17.6 to 43.9 | missed, as at the locked corners |
+| Replica wordline after the real one (ps) | 0 or more | -5.1 | 2.3 | -15.0 | 7.7 | -7.0 | missed at ss_hot, ff_low and ff_res_high |
 | Back-to-back bit errors, code 2 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Back-to-back read access, code 2 (ns) | 4.0 | 4.12 to 4.22 | 3.43 to 3.48 | 2.92 to 2.97 | 3.90 to 3.94 | 2.24 to 2.29 | missed at ss_hot |
-| SAE's fall ahead of the next edge, code 2 (ns) | | 0.36 | 1.18 | 1.71 | 0.63 | 2.46 | |
+| Back-to-back read access, code 2 (ns) | 4.0 | 4.12 to 4.22 | 3.43 to 3.48 | 2.91 to 2.97 | 3.89 to 3.95 | 2.24 to 2.29 | missed at ss_hot |
+| SAE's fall ahead of the next edge, code 2 (ns) | | 0.36 | 1.18 | 1.72 | 0.63 | 2.46 | |
 
 The access at ss_hot with code 2 is listed in `signoff/pending`, with the attempts in
 `doc/failures.rst` ("Read access at ss and 125 C with code 2"). The delay stage that code 2 adds is
 about 0.5 ns there. The data-line split at ff_res_high is smallest at code 0, which the search does not
-keep there. It was 0.927 before SAE started from WLEN, and it is listed in `signoff/pending` as well.
+keep there. It is 0.8995 there against 0.9, and it is listed in `signoff/pending` as well.
 The other missed figures are the failures of the delay_idle, step and replica_lag rows, listed with
 those rows.
 
@@ -263,25 +282,27 @@ pytest, NumPy and gdstk come from PyPI. No other package is fetched.
 
 ngspice's own CPU time and peak memory, on one thread each. A whole-macro run holds about 2.2 GB,
 because ngspice keeps about 0.8 MB for every kit MOSFET. The benches print their own CPU time; the
-sums come from process accounting over the clean-clone CI run of commit bd85037, with every run of
-the two configurations sharing the machine's 8 cores.
+sums come from process accounting over the clean-clone CI run of commit 228ce58, with every run of
+the two configurations sharing the machine's 8 cores. A run's CPU time moves by up to a fifth between
+CI runs (the macro at tt took 972 s in the run of 50c96b7 and 804 s in this one).
 
 | Run | CPU time (s) | Peak memory (MB) |
 |---|---|---|
-| Macro, 200 MHz, tt / ss / ff / sf / fs | 1,014 / 981 / 1,006 / 1,525 / 873 | 2,195 to 2,198 |
-| Macro, 250 MHz, tt / fs | 731 / 675 | 2,195 |
-| Trim sweep, tt / ss / ff / sf / fs | 162 / 154 / 149 / 206 / 148 | 2,188 to 2,189 |
-| Back-to-back reads, tt / ss / ff / sf / fs | 82 / 86 / 88 / 113 / 78 | 2,187 to 2,188 |
-| Amplifier, residual and noise-margin decks, the fault, the sense row's configuration and the unit tests | 4,133 | |
-| Sum of ngspice CPU time over the CI run | 12,202, against a budget of 10,000 s | |
-| Wall time of the CI run (`.ci/run` on a fresh clone, 8 cores) | 33 minutes 25 s (07:38 to 08:12 UTC), against a budget of 30 minutes; SIGNOFF OPEN for the macro and SIGNOFF PASS for the sense row | |
+| Macro, 200 MHz, tt / ss / ff / sf / fs | 804 / 769 / 794 / 1,325 / 713 | 2,196 to 2,198 |
+| Macro, 250 MHz, tt / fs | 679 / 648 | 2,195 |
+| Trim sweep, tt / ss / ff / sf / fs | 146 / 147 / 160 / 192 / 152 | 2,188 to 2,189 |
+| Back-to-back reads, tt / ss / ff / sf / fs | 78 / 87 / 82 / 113 / 71 | 2,187 to 2,188 |
+| Write-read, tt / ss / ff / sf / fs at code 2 / ff at 1.98 V and -40 C | 500 / 487 / 500 / 519 / 462 / 496 | 2,195 to 2,196 |
+| Amplifier, residual and noise-margin decks, the fault, the sense row's configuration and the unit tests | 3,245 | |
+| Sum of ngspice CPU time over the CI run | 13,168, against a budget of 10,000 s | |
+| Wall time of the CI run (`.ci/run` on a fresh clone, 8 cores) | 33 minutes 35 s (14:05 to 14:39 UTC), against a budget of 30 minutes; SIGNOFF OPEN for the macro and SIGNOFF PASS for the sense row | |
 
 Both budgets are missed, and the miss is listed as ci_time in `signoff/pending`. The last clean-clone
 run before this build spent about 26,000 s. The amplifier's offset search and its two idle starts now
 run as one deck a sample, the transmission-gate fault is judged on the nominal residual row, and the
 whole-macro benches start from power-up with no operating point. The seven macro runs take about
-6,800 s, and the sf run alone about 25 minutes of the wall time. The energy bench at tt, outside CI,
-took 927 s and 2,207 MB.
+5,700 s, the six write-read runs about 3,000 s, and the sf macro run alone about 22 minutes of the
+wall time. The energy bench at tt, outside CI, took 858 s and 2,207 MB.
 
 ## Verification
 
@@ -291,6 +312,7 @@ took 927 s and 2,207 MB.
 | `trim` | command, `bench/trim_sweep.py` | bitline and data-line split for each of the eight codes, the smallest and largest step, the untracked share and the replica wordline's lag |
 | `offset` | deck, one bit of the sense row | in one run a sample: offset_mv by a search, each trial after an opposite decision, and residual_mv; then offset and delay with both outputs started at VDD and at VSS after a long idle. The sense row's configuration runs `bench/offset_reset.sp`, the same search without the idle starts |
 | `back_to_back` | command, `bench/back_to_back.py` | the whole macro at code 2: two words written, an idle cycle, then four reads that alternate a 0x0 and a 0xF word; bit_errors, access_ns, split_mv, the QLAT to PREB margin, and for each read the time from SAE's fall to the next rising edge |
+| `write_read` | command, `bench/write_read.py` | the whole macro through a write and then a read for each written and read column group, each read word holding 0x5 or 0xA; bit_errors, and split_mv for every bit of every read, with a table of the reads |
 | `residual` | deck, one bit of the sense row | residual_mv of the nominal device after an opposite decision of either sign and the shortest reset |
 | `sense_rest` | deck, the sense row | the outputs' level at each rising SAE at 200 and 250 MHz, and the row's energy |
 | `snm` | deck, bitcell | rsnm_mv, the smaller butterfly lobe |
@@ -302,8 +324,8 @@ loads each Q with 20 fF and a minimum inverter, and starts from power-up with no
 access latch and every cell take a state drawn from the seed, the amplifier outputs and the keeper
 divider start at VDD/2, and every other node starts at 0 V. The default seed starts the latch active,
 so the first access must end on its own without a reset, and that first cycle is a dummy read. The
-trim and back-to-back benches start in the same way. The bench writes a physical checkerboard to all
-64 words, reads 16 words that cover every row and column group with the expected word alternating,
+trim, back-to-back and write-read benches start in the same way, and the write-read bench also sets
+the words that it reads. The macro bench writes a physical checkerboard to all 64 words, reads 16 words that cover every row and column group with the expected word alternating,
 writes the inverse to 8 of them and reads those back. A bit error is a Q that differs from the
 expected value at the next rising edge, and a read without a QLAT pulse counts four. A bench fails on
 any ngspice warning of an initial condition on a node that does not exist.
@@ -311,7 +333,8 @@ any ngspice warning of an initial condition on a node that does not exist.
 The project's own rows hold the residual at 10 mV and the four idle-start figures at the offset limit
 and a 250 ps delay budget at every corner with 30 samples, the nominal device's residual at 5 mV at
 every corner, the back-to-back reads at code 2 to zero bit errors and an access of 4.0 ns at every
-corner, the split at code 1 at 60 to 150 mV, the
+corner, the split at code 1 at 60 to 150 mV, the split of a read right after a write at 60 to
+150 mV at the code that the trim sweep keeps, at every corner and at ff with 1.98 V and -40 C, the
 data-line split at 0.9 of the bitline split or more, the outputs' common level within 100 mV of VDD/2
 at 200 MHz and at 250 MHz, the trim step at 35 to 50 mV, the replica wordline no earlier than the
 real one, and the QLAT to PREB margin at zero or more. Two planted faults are patches applied to a
