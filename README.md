@@ -122,6 +122,11 @@ nodes and data lines beside the write selects").
 |---|---|---|---|---|---|---|---|---|
 | Bitline split at SAE, read right after a write (mV) | 60 to 150 | 101 to 105 | 102 to 105 | 100 to 104 | 143 to 149 | 94 to 97 | 136 to 142 | met |
 
+The trim sweep at ff with 1.98 V and -40 C (`signoff sim` of the trim bench on commit 80d3a08) gives
+split(0) 85.6 mV, so the search keeps code 1 there. Its data-line split at code 1 is 0.891 of the
+bitline split, below 0.9, its steps run 33.1 to 55.9 mV, and its replica wordline rises 2.3 ps early.
+These are listed as trim_ff_cold in `signoff/pending`.
+
 Each amplifier row comes from 30 fixed-seed mismatch samples at each corner, one bit of the extracted
 sense row with its SAE driven through a copy of the control's stages. One run a sample (`bench/offset.sp`)
 finds the offset by a search, each trial after an opposite decision, and then the offset and the delay
