@@ -10,9 +10,6 @@ import macro  # noqa: E402
 import waves  # noqa: E402
 import write_read  # noqa: E402
 
-VDD = 1.8
-PERIOD_NS = 5.0
-
 
 def test_every_read_follows_a_write_of_its_inverse_to_another_row():
     cycles = write_read.accesses()
