@@ -270,7 +270,7 @@ The macro at the code the search keeps, and CI cost
        10,000 s budget and listed as ci_time in ``signoff/pending``.
    * - M3
      - minor
-     - A read right after a write to column group 0 or 2 split up to 22 mV off; 163 mV at ff, 1.98 V,
-       -40 C.
+     - Reads right after a write to column group 0 or 2 split up to 22 mV off, 163 mV at ff, 1.98 V,
+       -40 C (V6).
      - Read nodes and data lines between supply tracks, apart from the selects.
-     - The write_read rows.
+     - The write_read rows, CI run of 228ce58.
