@@ -274,3 +274,10 @@ The macro at the code the search keeps, and CI cost
        -40 C (V6).
      - Read nodes and data lines between supply tracks, apart from the selects.
      - The write_read rows, CI run of 228ce58.
+   * - M4
+     - serious
+     - README: CE called registered; no input timing; code 1's split and the trim code without their
+       conditions.
+     - Ports give CE's pulse window and falling-edge inputs; Results name each split's reads and the
+       trim's condition.
+     - Documents only.

@@ -53,14 +53,19 @@ wordline falls.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | An access starts at the rising edge when CE is high. |
-| CE | input | Chip enable, taken at the rising edge. |
+| CLK | input | An access starts at the rising edge when CE is high through the edge pulse (see CE). |
+| CE | input | Chip enable. CE is not registered: it gates the edge pulse, so it must be stable from before the rising edge until the pulse ends, about 380 ps after the edge at tt and 450 ps at fs (the control block's netlist, from its schematic). A CE that rises inside the pulse after an edge with CE low starts an access with the WE, address and data that the registers took at that edge, so a CE launched by a flip-flop on the macro's own clock edge fails. |
 | WE | input | Write when high, read when low, taken at the rising edge. |
 | A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column within each group. |
 | D[3:0] | input | Write data, taken at the rising edge. |
-| TRIM[2:0] | input | Sense-enable tap code, static. Code 0 is the shortest delay. |
+| TRIM[2:0] | input | Sense-enable tap code, static. Code 0 is the shortest delay. A code holds at the supply and temperature at which it was found (the trim sweep under Results). |
 | Q[3:0] | output | Read data, valid one access time after the edge and held until the next read. |
 | VDD, VSS | supply | 1.62 to 1.98 V. |
+
+Every figure here is for inputs that change at the falling clock edge, half a period from the
+rising one; setup and hold times at the pins are not measured. The register sizing step (`make
+sizing`, not rerun on this build) holds a lone input register to 300 ps of setup and 200 ps of hold,
+which is not the macro's window at its pins.
 
 Bit b of word w lies at row w[5:2] and column 4b + w[1:0]. The access latch has no reset pin and
 powers up in either state, so the first cycle after power-up is a dummy access.
@@ -78,14 +83,19 @@ Unless a table says otherwise, its figures come from the whole `signoff run sign
 in the clean-clone CI run of commit 228ce58 (the cost table below). The macro bench (`bench/macro.py`)
 runs at 200 MHz at every corner, and at 250 MHz (`tclk_ns=4.0`) at tt and fs. A range is the smallest
 and largest over the reads. The split row's limit is judged on the smallest of the four bits of each
-read. The outputs' common level is taken where SAE passes VDD/10, before the latch tail conducts.
+read. Each read of the macro pattern follows a read or a write to column group 3, since its 64
+writes and its inverse writes both end in group 3. A read right after a write to column group 0 or 2
+is judged by the write-read bench below, at the code that the trim sweep keeps: code 1 at tt, ss, ff
+and sf and code 2 at fs. Such a read at fs with code 1 was not run on this row, so the split at code
+1 at fs is shown for the macro pattern's reads only. The outputs' common level is taken where SAE
+passes VDD/10, before the latch tail conducts.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Bit errors at 250 MHz (stretch) | 0 | 0 | not run | not run | not run | 0 | met at tt and fs |
 | Read access (ns) | 4.0 (stretch 2.5) | 2.40 to 2.47 | 3.47 to 3.60 | 1.93 to 2.00 | 1.97 to 2.02 | 3.02 to 3.14 | met, stretch missed at ss and fs |
-| Bitline split at SAE, code 1, reads that follow a read (mV) | 60 to 150 | 94 to 103 | 97 to 105 | 90 to 99 | 131 to 143 | 62 to 68 | met |
+| Bitline split at SAE, code 1, the macro pattern's reads (mV) | 60 to 150 | 94 to 103 | 97 to 105 | 90 to 99 | 131 to 143 | 62 to 68 | met |
 | Data-line over bitline split | 0.9 at least | 0.928 to 0.946 | 0.958 to 0.981 | 0.908 to 0.938 | 0.866 to 0.901 | 0.971 to 0.987 | missed at sf |
 | Outputs' common level from VDD/2 at SAE, 200 MHz (mV) | 100 | 14 to 53 | 9 to 79 | 7 to 18 | 2 to 21 | 9 to 76 | met |
 | The same at 250 MHz (mV) | 100 | 14 to 53 | not run | not run | not run | 10 to 81 | met at tt and fs |
@@ -173,13 +183,25 @@ sweep changes column.
 | Spread of split(0) over the corners (mV) | 70 | | | | | | met (48.6) |
 | Replica wordline after the real one (ps) | 0 or more | -3.6 | 7.7 | -7.0 | 13.1 | -23.9 | missed at tt, ff and fs |
 
-Split(1) of the sweep's reads, which follow reads, lies inside the 60 to 150 mV window at every corner
-(the split_code1 row), so code 1 is the macro bench's fixed code. Reads right after a write are judged
-by the write-read bench above. A search that keeps the first code whose split reaches 50 mV, plus one,
-keeps code 1 at tt, ss, ff and sf and code 2 at fs. The step follows the trip level of each stage's
-inverter, which is why it grows from fs to sf. On the drawn row it also alternates between the
-sweep's two words, and at sf it moves by up to 8 mV with the state that the run starts in
-(`doc/failures.rst`, "Trim step on the drawn row" and "Whole-macro operating point").
+Split(1) of the sweep's reads, which follow reads, lies inside the 60 to 150 mV window at every
+corner (the split_code1 row), and so does split(1) of the macro pattern's reads, which follow a read
+or a write to column group 3; so code 1 is the macro bench's fixed code. A read right after a write
+to any column group splits 100 to 149 mV at code 1 at tt, ss, ff and sf and at ff with 1.98 V and
+-40 C, and was not run at code 1 at fs (the write-read bench above). A search that keeps the first
+code whose split reaches 50 mV, plus one, keeps code 1 at tt, ss, ff and sf and code 2 at fs.
+
+The sweep runs at each corner's own supply and temperature: 1.8 V and 27 C at tt, 1.62 V at ss and
+fs, 1.98 V at ff and sf, -40 C at ss and sf, and 125 C at ff and fs. A code holds at the supply and
+temperature at which it was found. A code held from another condition is not shown to meet the rows:
+on a slow part that rule keeps code 1 at 1.62 V and -40 C (the ss corner) and code 2 at 1.62 V and
+125 C (ss_hot in the crossings table below), and code 1 at 1.62 V and 125 C, which splits 71 mV on
+the sweep's reads there, was not run in a read right after a write. The production procedure, which
+is to set the supply and temperature of the trim, is not built yet.
+
+The step follows the trip level of each stage's inverter, which is why it grows from fs to sf. On
+the drawn row it also alternates between the sweep's two words, and at sf it moves by up to 8 mV with
+the state that the run starts in (`doc/failures.rst`, "Trim step on the drawn row" and "Whole-macro
+operating point").
 
 The energy per access at tt comes from `make energy CORNER=tt` on commit 50c96b7, which runs the
 macro pattern with every top-level instance on its own supply source (extracted sense row, code 1,
