@@ -608,15 +608,15 @@ now runs the read selects, a VDD track, the read nodes and data lines, a VSS tra
 selects, and every select couples alike to both sides of a bit within 3 aF.
 
 At sf the reads still split 142.3 to 155.8 mV at code 1 against 150 mV (clean-clone CI run of commit
-50c96b7). The split at SAE
-followed the wordline's fall, which came up to 50 ps later in some reads than in others with no
-pattern in the groups written or read, and SAE fired 1605 to 1644 ps after the edge. That was the
-simulator's largest time step of 100 ps, the macro bench's: at 50 ps the reads split 141.9 to 150.7
-mV, at 25 ps 142.8 to 148.8 mV with SAE at 1584 to 1590 ps, and at 12.5 ps 142.5 to 148.6 mV
-(write-read bench at sf, diagnostic runs of the working tree). The write-read bench now runs at 25 ps, and its reads split 99.5 to 104.7
-mV at tt, ss and ff, 142.8 to 148.8 mV at sf, 94.4 to 97.2 mV at fs with code 2 and 135.7 to 141.8
-mV at ff, 1.98 V and -40 C (clean-clone CI run of commit 228ce58). The macro, trim and back-to-back
-benches still run at 100 ps and were not rerun at a smaller step.
+50c96b7). The split at SAE followed the wordline's fall, which came up to 50 ps later in some reads
+than in others with no pattern in the groups written or read, and SAE fired 1605 to 1644 ps after the
+edge. That was the simulator's largest time step of 100 ps, the macro bench's: at 50 ps the reads split
+141.9 to 150.7 mV, at 25 ps 142.8 to 148.8 mV with SAE at 1584 to 1590 ps, and at 12.5 ps 142.5 to
+148.6 mV (write-read bench at sf, diagnostic runs of the working tree). The write-read bench now runs
+at 25 ps, and its reads split 99.5 to 104.7 mV at tt, ss and ff, 142.8 to 148.8 mV at sf, 94.4 to 97.2
+mV at fs with code 2 and 135.7 to 141.8 mV at ff, 1.98 V and -40 C (clean-clone CI run of commit
+228ce58). The macro, trim and back-to-back benches still run at 100 ps and were not rerun at a smaller
+step.
 
 Idle offset after the row was redrawn
 -------------------------------------
