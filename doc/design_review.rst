@@ -276,8 +276,7 @@ The macro at the code the search keeps, and CI cost
      - The write_read rows, CI run of 228ce58.
    * - M4
      - serious
-     - README: CE called registered; no input timing; code 1's split and the trim code without their
-       conditions.
-     - Ports give CE's pulse window and falling-edge inputs; Results name each split's reads and the
-       trim's condition.
-     - Documents only.
+     - README called CE registered (V5, W4), gave no input timing, and gave code 1's split and the
+       trim code without conditions.
+     - CE's pulse window, falling-edge inputs, each split's reads and the trim condition stated.
+     - Documents; the CE latch is pending.

@@ -54,7 +54,7 @@ wordline falls.
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | An access starts at the rising edge when CE is high through the edge pulse (see CE). |
-| CE | input | Chip enable. CE is not registered: it gates the edge pulse, so it must be stable from before the rising edge until the pulse ends, about 380 ps after the edge at tt and 450 ps at fs (the control block's netlist, from its schematic). A CE that rises inside the pulse after an edge with CE low starts an access with the WE, address and data that the registers took at that edge, so a CE launched by a flip-flop on the macro's own clock edge fails. |
+| CE | input | Chip enable. CE is not registered: it gates the edge pulse, so it must be stable from before the rising edge until the pulse ends, about 380 ps after the edge at tt and 450 ps at fs (the figure written in the control block's netlist; no bench measures it). A CE that rises inside the pulse after an edge with CE low starts an access with the WE, address and data that the registers took at that edge, so a CE launched by a flip-flop on the macro's own clock edge fails. The latch on CE that would end this is listed as ce_latch in `signoff/pending`. |
 | WE | input | Write when high, read when low, taken at the rising edge. |
 | A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column within each group. |
 | D[3:0] | input | Write data, taken at the rising edge. |
